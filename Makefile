@@ -16,7 +16,7 @@ COSIM_PARAM := $(RTL_OUT)/dryref_cal_cosim.param
 LOGIC_VVP   := $(LOGIC_OUT)/dryref_cal_tb.vvp
 OSDI_DIR    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 
-.PHONY: all rtl test-logic test-cosim test-measure test signoff cal mismatch-qpair netlists
+.PHONY: all rtl layout layout-png test-logic test-cosim test-measure test-rules test signoff cal cal-mismatch mismatch-qpair netlists crossings
 
 all: rtl
 
@@ -54,21 +54,59 @@ test-cosim: rtl
 test-measure:
 	tclsh tests/measure.tcl
 
+# drawn blocks: each layout script writes build/layout/CELL.gds from the project root
+LAYOUT_CELLS := dryref_qpair dryref_rptat dryref_inpair
+MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl circuits/%.sp
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 \
+	  || { cat build/layout/$*.log; exit 1; }
+	test -s $@
+
+# the project's own measure of LU.b and the wide-metal spacing rules on the drawn blocks;
+# exit 1 is a broken rule, 2 an unreadable input
+test-rules: layout
+	tclsh tests/layout_rules_test.tcl
+	tclsh scripts/layout_rules.tcl $(LAYOUT_CELLS)
+
+# pictures of the drawn blocks for the datasheet
+layout-png: layout
+	for cell in $(LAYOUT_CELLS); do klayout -b -r scripts/plot_layout.py -rd cell=$$cell || exit 1; done
+
 netlists:
 	mkdir -p build/netlists
 	tclsh scripts/gen_qpair.tcl build/netlists/dryref_qpair.sp
 	cmp build/netlists/dryref_qpair.sp circuits/dryref_qpair.sp
 
 # every configuration in signoff/, whole; only SIGNOFF PASS is signed off
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: rtl netlists test-logic test-cosim test-measure signoff
+test: rtl netlists test-logic test-cosim test-measure test-rules signoff
 
 # the main job: whole-circuit calibration at the typical corner
 cal: rtl
 	signoff sim signoff/dryref.toml cal --corner tt
 
+# the whole-circuit calibration with the logic acting, on three mismatch samples at tt
+cal-mismatch: rtl layout
+	signoff sim signoff/dryref.toml cal --corner tt --samples 3 --out build/cal-mismatch
+
 # mismatch of the npn arrays alone, sigma of vbg over 30 samples
 mismatch-qpair:
 	signoff sim signoff/dryref.toml qpair_mismatch --corner tt --samples 30
+
+# each block's shortest bench, then cal and psrr, at the crossings of the specification's
+# ranges; outside CI, and every run is kept, failures too
+CROSSING_CORNERS := slow_cold_high fast_hot_low slow_mos_fast_passives fast_mos_slow_passives
+CROSSING_BENCHES := bias latch lsup bias_kick loop trim loadstep psrr cal
+
+crossings: rtl layout
+	mkdir -p build/crossings
+	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/dryref_crossings.toml $$bench --corner $$corner \
+	    --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+	  tail -n 3 build/crossings/$$bench.$$corner.log; done; done

@@ -37,13 +37,19 @@ end
 let settle_s = settled_s - t_ref
 let settle_us = abs((settle_s gt 0)*settle_s)*1e6
 
-* collector-emitter peak, input common mode while calibrating and at the end
-let vce1 = v(xdut.c1) - v(xdut.e1)
-let vce2 = v(xdut.c2) - v(xdut.e2)
-let vce_peak_v = (vecmax(vce1) gt vecmax(vce2))*vecmax(vce1) + (vecmax(vce1) le vecmax(vce2))*vecmax(vce2)
+* collector-emitter peak of every npn13g2: the core arrays (dummies sit at 0 V), the bias
+* block's xq1 diode, xq2a to xq2h and xq3
+define higher(a, b) (a gt b)*a + (a le b)*b
+let vce_peak_v = vecmax(v(xdut.xbody.c1) - v(xdut.xbody.e1))
+let vce_peak_v = higher(vce_peak_v, vecmax(v(xdut.xbody.c2) - v(xdut.xbody.e2)))
+let vce_peak_v = higher(vce_peak_v, vecmax(v(xdut.xbody.xbias.base)))
+let vce_peak_v = higher(vce_peak_v, vecmax(v(xdut.xbody.xbias.qc) - v(xdut.xbody.xbias.emit)))
+let vce_peak_v = higher(vce_peak_v, vecmax(v(xdut.xbody.xbias.qc3)))
+
+* input common mode while calibrating and at the end
 let t_last = time[first_done] - 5e-6
-meas tran vcm_cal_v find v(xdut.inp) at=$&t_last
-let vcm_v = v(xdut.inp)[n-1]
+meas tran vcm_cal_v find v(xdut.xbody.inp) at=$&t_last
+let vcm_v = v(xdut.xbody.inp)[n-1]
 
 echo "vref_v = $&vref_v"
 echo "$settle_name = $&settle_us"

@@ -1,17 +1,27 @@
 dryref temperature coefficient, trim frozen at the 27 C code
 .include circuits/dryref.sp
-.options method=gear reltol=1e-4 gmin=1e-14 itl1=1000
-.param code=16 calon=1
+.options method=gear reltol=1e-4 itl1=1000 itl4=200 chgtol=1e-16
+.param code=16 calon=1 walk=1 t0=40u tc=5u tr=10n
 
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
+* supplies: dc for the closed loop, a 20 us ramp for the transients, which start from rest and
+* keep their step under 10 ns: longer steps stalled ngspice in an npn13g2 during the ramp at -40 C
+vavdd avdd 0 dc {vdd} pwl(0 0 20u {vdd})
+vdvdd dvdd 0 dc {dvdd} pwl(0 0 20u {dvdd})
 vcal cals 0 {dvdd*calon}
 rcal cals cal 1k
-vt4 t4s 0 {dvdd*floor(code/16)}
-vt3 t3s 0 {dvdd*(floor(code/8) - 2*floor(code/16))}
-vt2 t2s 0 {dvdd*(floor(code/4) - 2*floor(code/8))}
-vt1 t1s 0 {dvdd*(floor(code/2) - 2*floor(code/4))}
-vt0 t0s 0 {dvdd*(code - 2*floor(code/2))}
+
+* trim bits: with walk=1 they count from 0 to 31, one code every tc after t0, with 10 ns edges;
+* with walk=0 they hold code
+vt4p t4p 0 dc 0 pulse(0 {dvdd*walk} {t0+16*tc} {tr} {tr} {16*tc-tr} {32*tc})
+vt3p t3p 0 dc 0 pulse(0 {dvdd*walk} {t0+8*tc} {tr} {tr} {8*tc-tr} {16*tc})
+vt2p t2p 0 dc 0 pulse(0 {dvdd*walk} {t0+4*tc} {tr} {tr} {4*tc-tr} {8*tc})
+vt1p t1p 0 dc 0 pulse(0 {dvdd*walk} {t0+2*tc} {tr} {tr} {2*tc-tr} {4*tc})
+vt0p t0p 0 dc 0 pulse(0 {dvdd*walk} {t0+tc} {tr} {tr} {tc-tr} {2*tc})
+vt4 t4s t4p {dvdd*(1-walk)*floor(code/16)}
+vt3 t3s t3p {dvdd*(1-walk)*(floor(code/8) - 2*floor(code/16))}
+vt2 t2s t2p {dvdd*(1-walk)*(floor(code/4) - 2*floor(code/8))}
+vt1 t1s t1p {dvdd*(1-walk)*(floor(code/2) - 2*floor(code/4))}
+vt0 t0s t0p {dvdd*(1-walk)*(code - 2*floor(code/2))}
 rt4 t4s trim4 1k
 rt3 t3s trim3 1k
 rt2 t2s trim2 1k
@@ -22,97 +32,145 @@ xdut avdd dvdd 0 vref clk cal trim4 trim3 trim2 trim1 trim0 cmp ready dryref
 xcload vref 0 cap_cmim w=57.7u l=57.7u
 
 .control
+* every npn13g2: the core arrays (dummies sit at 0 V), the bias block's xq1 diode, xq2a to xq2h and xq3
+define higher(a, b) (a gt b)*a + (a le b)*b
 * results live in the constant plot, which every later analysis can read
-* reset restores the corner temperature, so each analysis sets its own
-* dc successive approximation at 27 C, on the comparator output
 let code = 0
-let bit = 16
-let vce_max_v = 0
 let vce = 0
-let vce1 = 0
-let vce2 = 0
+let vce_max_v = 0
 let vbg_v = 0
 let vref27 = 0
 let highest = 0
 let lowest = 0
 let vref_hot_v = 0
 let vref_cold_v = 0
-* a failed operating point leaves a plot of empty vectors; each analysis is checked, and
-* a failure stops the run instead of reading figures from an earlier plot
-let op_failures = 0
+
+* calibrating at 27 C, the comparator read at the end of every code in one transient; an
+* operating point in this state, with 612 npn13g2 at zero bias and the comparator near its
+* trip, often fails to converge, and a transient from rest never needs one
+option temp = 27
+tran 20n 200u 0 10n uic
+let t_end = time[length(time) - 1]
+if t_end lt 199.9e-6
+  echo "error: the calibration-state transient stopped at $&t_end s"
+  quit 1
+end
+let high = vector(32)*0 + 1e9
+let c = 0
+while c lt 32
+  let t_read = 40e-6 + (c + 1)*5e-6 - 0.1e-6
+  let out_here = 1e9
+  let avdd_here = 1e9
+  meas tran out_here find v(xdut.xbody.out) at=$&t_read
+  meas tran avdd_here find v(avdd) at=$&t_read
+  if out_here gt 1e8 or avdd_here gt 1e8
+    echo "error: the comparator was not read at code $&c"
+    quit 1
+  end
+  let high[c] = out_here gt avdd_here/2
+  let c = c + 1
+end
+let trip_changes = mean(abs(high[1,31] - high[0,30]))*31
+echo "trip_changes = $&trip_changes"
+
+* the successive approximation on the readings, msb first
+let bit = 16
 while bit ge 1
   let trial = code + bit
-  alterparam code = $&trial
-  reset
-  option temp = 27
-  op
-  let op_good = 0
-  if length(v(vref)) gt 0
-    let op_good = 1
-  end
-  if op_good eq 0
-    let op_failures = op_failures + 1
-  end
-  if v(xdut.out) gt (v(avdd)/2)
+  if high[trial] gt 0.5
     let code = trial
   end
   let bit = floor(bit/2)
 end
 echo "code = $&code"
+let settled = time ge 30e-6
+let vce = vecmax(settled*(v(xdut.xbody.c1) - v(xdut.xbody.e1)))
+let vce = higher(vce, vecmax(settled*(v(xdut.xbody.c2) - v(xdut.xbody.e2))))
+let vce = higher(vce, vecmax(settled*v(xdut.xbody.xbias.base)))
+let vce = higher(vce, vecmax(settled*(v(xdut.xbody.xbias.qc) - v(xdut.xbody.xbias.emit))))
+let vce = higher(vce, vecmax(settled*v(xdut.xbody.xbias.qc3)))
+let vce_max_v = higher(vce, vce_max_v)
 
-* calibration state at both ends and at 27 C
-foreach t -40 27 85
+* calibrating at both ends of the range, code frozen; with the comparator away from its trip
+* an operating point serves, and gmin does not matter for the collector levels
+alterparam walk = 0
+alterparam code = $&code
+foreach t -40 85
   reset
   option temp = $t
-  op
   let op_good = 0
-  if length(v(vref)) gt 0
-    let op_good = 1
+  foreach g 1e-11 1e-10 1e-12 1e-13
+    if op_good eq 0
+      option gmin = $g
+      op
+      if length(v(vref)) gt 0
+        if v(vref) ge -1
+          let op_good = 1
+          set gmin_used = $g
+        end
+      end
+    end
   end
   if op_good eq 0
-    let op_failures = op_failures + 1
+    echo "error: the calibration-state operating point at $t C did not converge"
+    quit 1
   end
-  let vce1 = v(xdut.c1) - v(xdut.e1)
-  let vce2 = v(xdut.c2) - v(xdut.e2)
-  let vce = (vce1 gt vce2)*vce1 + (vce1 le vce2)*vce2
-  let vce_max_v = (vce gt vce_max_v)*vce + (vce le vce_max_v)*vce_max_v
+  let vce = v(xdut.xbody.c1) - v(xdut.xbody.e1)
+  let vce = higher(vce, v(xdut.xbody.c2) - v(xdut.xbody.e2))
+  let vce = higher(vce, v(xdut.xbody.xbias.base))
+  let vce = higher(vce, v(xdut.xbody.xbias.qc) - v(xdut.xbody.xbias.emit))
+  let vce = higher(vce, v(xdut.xbody.xbias.qc3))
+  let vce_max_v = higher(vce, vce_max_v)
 end
 
-* closed loop, frozen code, swept from the hot end, where the loop starts most easily
-alterparam code = $&code
+* closed loop, frozen code, swept from the hot end, where the loop starts most easily; ngspice's
+* own gmin and source stepping fail on this circuit at random, so each operating point takes the
+* first of a few gmin values that converges; a plot of empty vectors or nan, or the core's
+* zero-current state, counts as a failure
 alterparam calon = 0
 reset
 option temp = 27
-op
 let op_good = 0
-if length(v(vref)) gt 0
-  let op_good = 1
+foreach g 1e-12 1e-14 1e-13 1e-11
+  if op_good eq 0
+    option gmin = $g
+    op
+    if length(v(vref)) gt 0
+      if v(vref) ge 1.1 and v(vref) le 1.35
+        let op_good = 1
+        set gmin_used = $g
+      end
+    end
+  end
 end
 if op_good eq 0
-  let op_failures = op_failures + 1
+  echo "error: the closed-loop operating point at 27 C did not converge"
+  quit 1
 end
-let vbg_v = v(xdut.vbg)
+let vbg_v = v(xdut.xbody.vbg)
 echo "vbg_v = $&vbg_v"
 let vref27 = v(vref)
 dc temp 85 -40 -5
 let npoints = length(v(vref))
 if npoints lt 26
-  let op_failures = op_failures + 1
-end
-echo "op_failures = $&op_failures"
-if op_failures gt 0
-  echo "error: $&op_failures analyses did not converge"
+  echo "error: the temperature sweep stopped after $&npoints points"
   quit 1
 end
 let highest = vecmax(v(vref))
 let lowest = vecmin(v(vref))
+if not (lowest ge -1 and highest le 10)
+  echo "error: the temperature sweep gave no number"
+  quit 1
+end
 let vref_hot_v = v(vref)[0]
 let vref_cold_v = v(vref)[length(v(vref)) - 1]
-let vce1 = vecmax(v(xdut.c1) - v(xdut.e1))
-let vce2 = vecmax(v(xdut.c2) - v(xdut.e2))
-let vce_loop = (vce1 gt vce2)*vce1 + (vce1 le vce2)*vce2
+let vce = vecmax(v(xdut.xbody.c1) - v(xdut.xbody.e1))
+let vce = higher(vce, vecmax(v(xdut.xbody.c2) - v(xdut.xbody.e2)))
+let vce = higher(vce, vecmax(v(xdut.xbody.xbias.base)))
+let vce = higher(vce, vecmax(v(xdut.xbody.xbias.qc) - v(xdut.xbody.xbias.emit)))
+let vce = higher(vce, vecmax(v(xdut.xbody.xbias.qc3)))
 let tc_ppm = (highest - lowest)/vref27/125*1e6
-let vce_max_v = (vce_loop gt vce_max_v)*vce_loop + (vce_loop le vce_max_v)*vce_max_v
+let vce_max_v = higher(vce, vce_max_v)
 echo "vref27_v = $&vref27"
 echo "vref_cold_v = $&vref_cold_v"
 echo "vref_hot_v = $&vref_hot_v"

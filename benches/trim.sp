@@ -1,12 +1,14 @@
 dryref trim sweep, closed loop
 .include circuits/dryref.sp
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl4=200 chgtol=1e-16
 
-* the trim bits count from 0 to 31, one code every 10 us after a 20 us start at code 0,
+* the trim bits count from 0 to 31, one code every 10 us after a 60 us start at code 0,
 * at dvdd levels with 10 ns edges through 1 kohm; bit k is a pulse of period 2**(k+1) codes
-.param t0=20u tc=10u tr=10n
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
+.param t0=60u tc=10u tr=10n
+* supplies ramp over 10 us and the run starts from rest (uic): the closed-loop operating point
+* of the whole circuit does not always converge, and the circuit starts itself well before t0
+vavdd avdd 0 pwl(0 0 10u {vdd})
+vdvdd dvdd 0 pwl(0 0 10u {dvdd})
 vcal cal 0 0
 vt0 t0s 0 pulse(0 {dvdd} {t0+tc} {tr} {tr} {tc-tr} {2*tc})
 vt1 t1s 0 pulse(0 {dvdd} {t0+2*tc} {tr} {tr} {2*tc-tr} {4*tc})
@@ -21,16 +23,15 @@ rt0 t0s trim0 1k
 vclk clk 0 0
 xdut avdd dvdd 0 vref clk cal trim4 trim3 trim2 trim1 trim0 cmp ready dryref
 xcload vref 0 cap_cmim w=57.7u l=57.7u
-.nodeset v(vref)=1.22
 
 * the loop settles the amplifier input to the trip point of each code, so v(inp) - v(inn) is
 * the input-referred trim; it is read 0.1 us before each code ends, and again 3 us earlier to
 * show that it had settled
 .control
-save v(xdut.inp) v(xdut.inn) v(vref)
+save v(xdut.xbody.inp) v(xdut.xbody.inn) v(vref)
 * a 0.2 us step limit stalled ngspice at a trim edge at -40 c
-tran 20n 345u 0 50n
-let diff = v(xdut.inp) - v(xdut.inn)
+tran 20n 385u 0 50n uic
+let diff = v(xdut.xbody.inp) - v(xdut.xbody.inn)
 * each reading overwrites a sentinel; a reading that fails (a run cut short) leaves it, and
 * the run stops below
 let trip = vector(32)*0 + 1e9
@@ -38,7 +39,7 @@ let early = vector(32)*0 + 1e9
 let vrefs = vector(32)*0 + 1e9
 let c = 0
 while c lt 32
-  let tend = 20e-6 + (c + 1)*10e-6 - 0.1e-6
+  let tend = 60e-6 + (c + 1)*10e-6 - 0.1e-6
   let tearly = tend - 3e-6
   let dx = 1e9
   let de = 1e9

@@ -9,19 +9,20 @@ xsp2 inp call g1 avdd sg13_hv_pmos w=1u l=0.4u $ carries no dc, gate load only
 xsn3 inp avdd g2 vss sg13_hv_nmos w=1u l=0.45u $ same as xsn2, always on
 xsp3 inp vss g2 avdd sg13_hv_pmos w=1u l=0.4u $ same as xsp2, always on
 
-* tail, four nbias units, ptat
-xmtail tail nbias vss vss sg13_hv_nmos w=4u l=4u ng=4 $ four nbias units, 4 ua
+* tail, two nbias units, ptat
+xmtail tail nbias vss vss sg13_hv_nmos w=2u l=4u ng=2 $ two nbias units, 2 ua; a low gm1 keeps the loop well inside gm of the common gate
 
 * mirror load, current density of m6 so that d2 sits at d1 in balance
 xm3 d1 d1 avdd avdd sg13_hv_pmos w=25u l=1u ng=5 $ density of xm6, d2 sits at d1
 xm4 d2 d1 avdd avdd sg13_hv_pmos w=25u l=1u ng=5 $ matches xm3
 
-* common-gate return of cc, 2 uA, wide so that gm/cc lies well above the unity-gain frequency
+* common-gate return of cc, 4 uA, four times the current of one input device, so that the
+* loop gain is 12 dB under unity where the phase reaches -180 degrees
 * the d1 branch is a replica without cc, so the mirror stays balanced at every temperature and code
-xmcg2 d2 cgg cgs vss sg13_hv_nmos w=20u l=1u ng=2 $ 2 ua, wide for gm well above cc
-xmcgs2 cgs nbias vss vss sg13_hv_nmos w=2u l=4u ng=2 $ two nbias units, 2 ua
+xmcg2 d2 cgg cgs vss sg13_hv_nmos w=20u l=1u ng=2 $ 4 ua, wide for weak inversion
+xmcgs2 cgs nbias vss vss sg13_hv_nmos w=4u l=4u ng=4 $ four nbias units, 4 ua
 xmcg1 d1 cgg cgs1 vss sg13_hv_nmos w=20u l=1u ng=2 $ replica of xmcg2
-xmcgs1 cgs1 nbias vss vss sg13_hv_nmos w=2u l=4u ng=2 $ replica of xmcgs2
+xmcgs1 cgs1 nbias vss vss sg13_hv_nmos w=4u l=4u ng=4 $ replica of xmcgs2
 
 * common-gate bias, two diodes fed from the mirror, about 70 nA; the long leg keeps the supply out of the diode current
 * the gate must be ground-referenced and quiet, because any ripple on it reaches vref through cc

@@ -29,7 +29,9 @@ xmn1 nbias nbias vss vss sg13_hv_nmos w=1u l=4u           $ one unit sink at 1 u
 
 * vbe over resistor
 xmp4 coll kick avdd avdd sg13_hv_pmos w=0.4u l=8u          $ about 50 na into q3
-xq3 coll fol vss vss npn13G2 $ vbe across r2
+xq3 qc3 fol vss vss npn13G2 $ vbe across r2
+xmq3c coll vcas qc3 vss sg13_hv_nmos w=4u l=1u            $ cascode keeps vce under vcas minus a vgs, 1.6 v at slow_cold without it
+xcq3 qc3 vss cap_cmim w=10u l=10u                         $ slows qc3 at power-up; a run at -40 c stalled in xq3 without it
 xmf pbias coll fol vss sg13_hv_nmos w=2u l=1u             $ follower, puts vbe across r2
 xr2a fol r2a vss rppd w=0.5u l=500u                       $ 1.2 mohm in all, about 0.5 ua
 xr2b r2a r2b vss rppd w=0.5u l=500u $ same as xr2a

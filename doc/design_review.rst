@@ -85,3 +85,71 @@ Cases from the second review
      - medium
      - The latch's level-down reads a missing avdd as 0 and its enable clears the flop; dryref_cal restarts its wait whenever ready drops while cal is high.
      - latch_ramp (latch_false_ready at every corner); tests/rtl restart cases; startup_code row.
+
+Cases from the review of the first landed circuit
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - case
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - L1
+     - The loop gain stayed near unity from about 1 to 7 MHz and reached -180 degrees 1.5 to 2 dB under it; the loop bench read only the first falling 0 dB crossing.
+     - high
+     - Tail halved to 2 uA and the common-gate branches raised to 4 uA (doc/notes/core.md, attempts 0 to 6). The loop bench reads the phase margin at every 0 dB crossing and the gain at every -180 degree crossing.
+     - loop at every corner with the own rows loop_gain_margin (10 dB) and loop_crossings (exactly one); loadstep at every corner with the own row load_step_ringing; tests/measure.tcl cases with three crossings, the worst first and last.
+   * - L2
+     - The calibrated error over mismatch could not meet 10 mV at 3 sigma with 128 units a side, and the calibrated mean sat 5.5 mV high.
+     - high
+     - 256 units a side (16 x 32 array), the divider re-centred with half units (14 over 75); vref at code 16 is 1.2206 V at tt.
+     - calmodel (transistor half) over 30 samples at tt with the own row cal_dc_error; precal_error printed as the stretch row.
+   * - L3
+     - When cal falls, the collectors float up before the core conducts.
+     - medium
+     - Not changed in this circuit; the peak is read in every cal and startup run over every npn13g2 (cal_vce_peak and startup_vce_peak at 1.5 V).
+     - cal and startup at every corner. The crossings and mismatch samples have not been run for this figure.
+   * - L4
+     - xq3's collector in dryref_bias sat at VBE plus the follower's VGS, 1.61 V at slow_cold, and the vce figures read only the core.
+     - medium
+     - A cascode (xmq3c, gate on vcas) on xq3's collector; tc, cal and startup read every npn13g2 of the design.
+     - tc's vce_max_v (vce row), cal_vce_peak and startup_vce_peak; tests/measure.tcl cases with the peak on the bias block's devices.
+   * - L5
+     - The first stage's balance can differ between the calibration state and the closed loop.
+     - medium
+     - Measured per sample: calmodel prints the calibration-state code, the closed-loop null code and their difference.
+     - calmodel over 30 samples at tt.
+   * - L6
+     - The loop bench typed its own copy of the top and never checked its operating point.
+     - low
+     - The top is split into dryref and dryref_body, whose drive to vref has a port of its own; the loop bench instantiates dryref_body from circuits/dryref.sp and stops when vref is off at the operating point.
+     - loop at every corner.
+   * - L7
+     - Supply current and trim step are specified at tt only.
+     - low
+     - The datasheet will give both at every corner.
+     - cal and trim figures in README.
+   * - L8
+     - The gain margin is set by the common gate's gm, not by cc, and 6 uA a branch cost 41.8 uA.
+     - high
+     - Tail 2 uA, common gate 4 uA a branch: 35.4 uA at tt.
+     - supply_current at tt; loop at every corner.
+   * - L9
+     - Grown arrays move the core's poles down.
+     - high
+     - The array size was chosen with the loop: 256 a side, loop run at every corner on the extracted array before the size was kept.
+     - loop at every corner on the extracted core.
+   * - L10
+     - Large arrays make the transient benches too long for CI.
+     - high
+     - 256 a side; the CPU time of each bench is recorded in doc/notes/ci.md.
+     - doc/notes/ci.md.
+   * - L11
+     - One whole R2 unit moves the slope at vref by 0.22 mV/K.
+     - medium
+     - R1 and R2 from half units (24 and 16).
+     - tc at every corner.

@@ -1,15 +1,15 @@
 #!/usr/bin/env tclsh
-# types out circuits/dryref_qpair.sp: a 16 x 16 common-centroid array of unit npn13G2, ringed by dummies
+# types out circuits/dryref_qpair.sp: a common-centroid array of unit npn13G2, ringed by dummies
 
-set size 16
+set rows 16
+set columns 32
 set ring 1
 set out [lindex [concat $argv circuits/dryref_qpair.sp] 0]
 
-# quadrant-mirrored pattern, so both devices share one centroid in x and y
-proc owner {row column size} {
-    set half [expr {$size / 2}]
-    set r [expr {$row < $half ? $row : $size - 1 - $row}]
-    set c [expr {$column < $half ? $column : $size - 1 - $column}]
+# quadrant-mirrored pattern of 2 x 2 blocks, so both devices share one centroid in x and y
+proc owner {row column rows columns} {
+    set r [expr {$row < $rows / 2 ? $row : $rows - 1 - $row}]
+    set c [expr {$column < $columns / 2 ? $column : $columns - 1 - $column}]
     return [expr {(($r / 2) + ($c / 2) + ($r + $c) % 2) % 2 ? "q1" : "q2"}]
 }
 
@@ -19,15 +19,14 @@ lappend lines ".subckt dryref_qpair c1 c2 vbg e1 e2 vss"
 set count(q1) 0
 set count(q2) 0
 set count(dummy) 0
-set last [expr {$size + 2 * $ring - 1}]
-for {set row 0} {$row <= $last} {incr row} {
-    for {set column 0} {$column <= $last} {incr column} {
+for {set row 0} {$row < $rows + 2 * $ring} {incr row} {
+    for {set column 0} {$column < $columns + 2 * $ring} {incr column} {
         set r [expr {$row - $ring}]
         set c [expr {$column - $ring}]
-        if {$r < 0 || $c < 0 || $r >= $size || $c >= $size} {
+        if {$r < 0 || $c < 0 || $r >= $rows || $c >= $columns} {
             set kind dummy
         } else {
-            set kind [owner $r $c $size]
+            set kind [owner $r $c $rows $columns]
         }
         incr count($kind)
         set name "x${kind}_r${row}c${column}"

@@ -95,6 +95,12 @@ set figures [run_case settle_done_last $settle_circuit {tout 150u tdone 180u pk1
 check settle_done_last $figures settle_us 180 0.05
 check settle_done_last $figures vce_peak_v 1.45 1e-6
 
+# settling: a peak on the bias block's npn13g2 outranks the core's, in both groups
+set figures [run_case settle_bias_peak $settle_circuit {pk3 1.6} $settle_control]
+check settle_bias_peak $figures vce_peak_v 1.5 1e-6
+set figures [run_case settle_xq3_peak $settle_circuit {pk4 1.47} $settle_control]
+check settle_xq3_peak $figures vce_peak_v 1.47 1e-6
+
 # settling: done never rises, so the figure is far over any limit
 set never [string map {"vdone done 0 pwl(0 0 {tdone} 0 {tdone+10n} 1.2)" "vdone done 0 0"} $settle_circuit]
 set figures [run_case settle_never_done $never {} $settle_control]
@@ -113,35 +119,133 @@ expect_failure settle_cut_short {run_case settle_cut_short $short {} $settle_con
 set missing [string map {"vdone done 0 pwl(0 0 {tdone} 0 {tdone+10n} 1.2)" ""} $settle_circuit]
 expect_failure settle_missing_done {run_case settle_missing_done $missing {} $settle_control}
 
-# loop gain: the unity-gain frequency and phase margin of a0*share/((1 + s/1k)(1 + s/f2)),
-# found by bisection
-proc two_pole_answer {a0 share f2} {
-    set low 1.0
-    set high 1e9
-    for {set i 0} {$i < 200} {incr i} {
-        set f [expr {sqrt($low * $high)}]
-        set magnitude [expr {$a0 * $share / sqrt((1 + ($f / 1e3) ** 2) * (1 + ($f / $f2) ** 2))}]
-        if {$magnitude > 1} {set low $f} else {set high $f}
-    }
-    set pi [expr {acos(-1)}]
-    return [list $f [expr {180 - (atan($f / 1e3) + atan($f / $f2)) * 180 / $pi}]]
+# loop gain: the reference answer of tests/cases/loop_known.cir, from its transfer function on a
+# fine grid with every crossing refined by bisection
+proc loop_value {f a0 f2 b fr q} {
+    set share [expr {100e3 / (100e3 + 10e3)}]
+    # h1 = 1/(1 + j f/1k), h2 = 1/(1 + j f/f2), hbp = (j x/q)/(1 - x^2 + j x/q) with x = f/fr
+    set d1 [expr {1.0 + ($f / 1e3) ** 2}]
+    set h1r [expr {1.0 / $d1}]
+    set h1i [expr {-($f / 1e3) / $d1}]
+    set d2 [expr {1.0 + ($f / $f2) ** 2}]
+    set h2r [expr {1.0 / $d2}]
+    set h2i [expr {-($f / $f2) / $d2}]
+    set x [expr {$f / $fr}]
+    set dr [expr {1.0 - $x * $x}]
+    set di [expr {$x / $q}]
+    set dd [expr {$dr * $dr + $di * $di}]
+    set bpr [expr {$di * $di / $dd}]
+    set bpi [expr {$di * $dr / $dd}]
+    set sr [expr {$a0 * $h2r + $b * $bpr}]
+    set si [expr {$a0 * $h2i + $b * $bpi}]
+    set tr [expr {$share * ($h1r * $sr - $h1i * $si)}]
+    set ti [expr {$share * ($h1r * $si + $h1i * $sr)}]
+    return [list $tr $ti]
 }
 
-# loop gain: a two-pole loop with source and load impedance
+proc loop_answer {a0 f2 b fr q} {
+    set pi [expr {acos(-1)}]
+    set crossings 0
+    set margin 1e9
+    set phase_margin_f 0
+    set gain_margin 1e9
+    set previous {}
+    for {set k 0} {$k <= 32000} {incr k} {
+        set f [expr {10.0 * 10 ** ($k / 4000.0)}]
+        lassign [loop_value $f $a0 $f2 $b $fr $q] tr ti
+        set point [list $f $tr $ti]
+        if {$previous ne {}} {
+            lassign $previous f0 r0 i0
+            # 0 dB crossing
+            if {(hypot($r0, $i0) - 1) * (hypot($tr, $ti) - 1) < 0} {
+                set low $f0
+                set high $f
+                for {set i 0} {$i < 60} {incr i} {
+                    set middle [expr {sqrt($low * $high)}]
+                    lassign [loop_value $middle $a0 $f2 $b $fr $q] mr mi
+                    if {(hypot($r0, $i0) - 1) * (hypot($mr, $mi) - 1) > 0} {set low $middle} else {set high $middle}
+                }
+                lassign [loop_value $low $a0 $f2 $b $fr $q] mr mi
+                set pm [expr {180 + atan2($mi, $mr) * 180 / $pi}]
+                set pm [expr {$pm - 360 * floor(($pm + 180) / 360.0)}]
+                incr crossings
+                if {$pm < $margin} {
+                    set margin $pm
+                    set phase_margin_f $low
+                }
+            }
+            # -180 degrees: the imaginary part changes sign on the negative real axis
+            if {$i0 * $ti < 0 && $tr < 0} {
+                set gm [expr {-20 * log10(hypot($tr, $ti))}]
+                if {$gm < $gain_margin} {set gain_margin $gm}
+            }
+        }
+        set previous $point
+    }
+    # no -180 degree crossing: the margin at the top of the sweep, as the bench reads it
+    if {$gain_margin > 1e8} {
+        lassign [loop_value 1e9 $a0 $f2 $b $fr $q] tr ti
+        set gain_margin [expr {-20 * log10(hypot($tr, $ti))}]
+    }
+    return [list $crossings $margin $phase_margin_f $gain_margin]
+}
+
 set loop_circuit [read_file [file join $cases loop_known.cir]]
-set loop_control [control_of [file join $root benches loop.sp]]
-set a0 1000.0
-set share [expr {100e3 / (100e3 + 10e3)}]
-lassign [two_pole_answer $a0 $share 1e6] f margin
+set loop_control ".include [file join $root benches loopgain.inc]"
+
+# loop gain: a two-pole loop with source and load impedance, one crossing
+lassign [loop_answer 1000.0 1e6 0 5e6 2] crossings margin f gain_margin
 set figures [run_case loop_two_pole $loop_circuit {} $loop_control]
+check loop_two_pole $figures crossings 1 0
 check loop_two_pole $figures ugf_hz $f [expr {0.01 * $f}]
 check loop_two_pole $figures pm_deg $margin 0.5
-check loop_two_pole $figures dc_gain_db [expr {20 * log10($a0 * $share)}] 0.05
+check loop_two_pole $figures dc_gain_db [expr {20 * log10(1000 * 100e3 / 110e3)}] 0.05
 
 # loop gain: the same loop with its second pole ten times lower
-lassign [two_pole_answer $a0 $share 1e5] f margin
+lassign [loop_answer 1000.0 1e5 0 5e6 2] crossings margin f gain_margin
 set figures [run_case loop_low_pole $loop_circuit {f2 100k} $loop_control]
 check loop_low_pole $figures pm_deg $margin 0.5
+
+# loop gain: a band-pass at 20 MHz lifts the gain over 0 dB again, so the worst margin lies at
+# the last of three crossings
+lassign [loop_answer 1000.0 1e7 60000.0 2e7 5] crossings margin f gain_margin
+set figures [run_case loop_bump_late $loop_circuit {f2 10meg b 60000 fr 20meg q 5} $loop_control]
+check loop_bump_late $figures crossings 3 0
+check loop_bump_late $figures crossings $crossings 0
+check loop_bump_late $figures pm_deg $margin 2.0
+check loop_bump_late $figures ugf_hz $f [expr {0.03 * $f}]
+check loop_bump_late $figures gm_db $gain_margin 0.5
+
+# loop gain: a milder band-pass above a poorer first crossing, so the worst margin comes first
+lassign [loop_answer 1000.0 3e5 20000.0 2e7 1] crossings margin f gain_margin
+set figures [run_case loop_bump_early $loop_circuit {f2 300k b 20000 fr 20meg q 1} $loop_control]
+check loop_bump_early $figures crossings 3 0
+check loop_bump_early $figures pm_deg $margin 2.0
+check loop_bump_early $figures ugf_hz $f [expr {0.03 * $f}]
+
+# loop gain: a missing probe node must stop the run
+set broken [string map {"vz vref vdrive" "vz vref vother" "iz 0 vdrive" "iz 0 vother" "rs drive vdrive" "rs drive vother"} $loop_circuit]
+expect_failure loop_missing_drive {run_case loop_missing_drive $broken {} $loop_control}
+
+# load step: the larger extreme of each edge, the opposite peak after it, in both orders
+set step_circuit [read_file [file join $cases loadstep_known.cir]]
+set step_control [control_of [file join $root benches loadstep.sp]]
+set figures [run_case loadstep_second_rings $step_circuit {} $step_control]
+check loadstep_second_rings $figures ring_ratio 0.4 0.01
+check loadstep_second_rings $figures peak_dev_mv 3.0 0.01
+check loadstep_second_rings $figures load_settle_us 0.87 0.015
+set figures [run_case loadstep_first_rings $step_circuit {first1 -2m opposite1 0.8m first2 3m opposite2 -0.6m} $step_control]
+check loadstep_first_rings $figures ring_ratio 0.4 0.01
+check loadstep_first_rings $figures peak_dev_mv 3.0 0.01
+check loadstep_first_rings $figures load_settle_us 0.87 0.015
+set figures [run_case loadstep_damped $step_circuit {opposite1 0 opposite2 0} $step_control]
+check loadstep_damped $figures ring_ratio 0 0.001
+
+# load step: a missing node or a short run must stop it
+set broken [string map {"vref vref 0" "vref vother 0"} $step_circuit]
+expect_failure loadstep_missing_vref {run_case loadstep_missing_vref $broken {} $step_control}
+set short [string map {"tran 10n 180u" "tran 10n 150u"} $step_control]
+expect_failure loadstep_run_short {run_case loadstep_run_short $step_circuit {} $short}
 
 # trim: the largest step and the smaller span, with the odd step at either end
 set trim_circuit [read_file [file join $cases trim_known.cir]]
@@ -162,7 +266,7 @@ check trim_flat $figures step_min_mv 0.78 0.0005
 expect_failure trim_unsettled {run_case trim_unsettled $trim_circuit {tau 3u} $trim_control}
 set broken [string map {"rlag ideal inn 1k" "rlag ideal other 1k" "clag inn 0" "clag other 0"} $trim_circuit]
 expect_failure trim_missing_inn {run_case trim_missing_inn $broken {} $trim_control}
-set short [string map {"tran 20n 345u" "tran 20n 200u"} $trim_control]
+set short [string map {"tran 20n 385u" "tran 20n 240u"} $trim_control]
 expect_failure trim_run_short {run_case trim_run_short $trim_circuit {} $short}
 
 # temperature coefficient: search result, box and vce peak
@@ -174,9 +278,17 @@ check tc_parabola $figures code 19 0
 check tc_parabola $figures tc_ppm [expr {(1.22 - (1.22 - 1e-6 * 65 * 65)) / $vref27 / 125 * 1e6}] 0.05
 check tc_parabola $figures vce_max_v 1.285 1e-6
 check tc_parabola $figures vbg_v 1.04 1e-6
+check tc_parabola $figures trip_changes 1 0
+set figures [run_case tc_low_code $tc_circuit {trip 6.4} $tc_control]
+check tc_low_code $figures code 6 0
+set figures [run_case tc_top_code $tc_circuit {trip 40} $tc_control]
+check tc_top_code $figures code 31 0
+check tc_top_code $figures trip_changes 0 0
 set swapped [string map {"bc1 c1 0 v = 1.2 + 1e-3*temper" "vc1 c1 0 1.25" "vc2 c2 0 1.25" "bc2 c2 0 v = 1.2 + 1e-3*temper"} $tc_circuit]
 set figures [run_case tc_c2_peak $swapped {} $tc_control]
 check tc_c2_peak $figures vce_max_v 1.285 1e-6
+set figures [run_case tc_bias_peak $tc_circuit {bias_slope 0.0035} $tc_control]
+check tc_bias_peak $figures vce_max_v 1.2975 1e-6
 set broken [string map {"bref vref 0" "bref vnone 0"} $tc_circuit]
 expect_failure tc_missing_vref {run_case tc_missing_vref $broken {} $tc_control}
 expect_failure tc_cold_fails {run_case tc_cold_fails $tc_circuit {broken 1} $tc_control}

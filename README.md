@@ -8,7 +8,7 @@ DRYREF is a 1.22 V bandgap reference for an IHP SG13G2 sub-GHz transceiver. It r
        │ vtop, RL1/RL2│ pair, mirror, cc, 2nd stage   │ nbias, pbias, vcas, ready, kick
        │ cascodes     │      ▲ dryref_dac (5 bits)    │
        │  c1     c2   │      │                        │
-   dryref_qpair (128+128 npn13G2, dummies)            │
+   dryref_qpair (256+256 npn13G2, dummies)            │
        │  e1 ─ dryref_rptat (R1, R2) ─ e2             │
        └── vbg ◄─ Ra/Rb ◄─ vref ◄── amp output ───────┘
                                  │
@@ -17,25 +17,36 @@ DRYREF is a 1.22 V bandgap reference for an IHP SG13G2 sub-GHz transceiver. It r
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), with junction areas computed by the kit and estimated wire loads, in the `signoff run signoff/dryref.toml` of a whole CI run (`.ci/run` on a clean clone); `signoff sim signoff/dryref.toml BENCH --corner C` gives the same rows for one bench at one corner.
+The core's three matched blocks are drawn (layout/, Magic Tcl) and every bench of the whole circuit simulates their capacitance extraction: dryref_qpair, dryref_rptat and dryref_inpair are extracted, and the other blocks are schematics with junction areas computed by the kit and estimated wire loads. The figures come from `signoff sim signoff/dryref.toml BENCH --corner C` runs of the committed circuit, which are the same decks that `signoff run signoff/dryref.toml` runs in CI.
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| reference after calibration | 1.210 to 1.230 V (tt), 1.195 to 1.245 V | 1.2253 V | 1.2275 V | 1.2212 V | cal |
-| calibrated code | 12 to 19 (own) | 16 | 16 | 16 | cal |
-| calibration done and settled | 300 us | 102.7 us | 102.8 us | 102.1 us | cal |
-| supply current, logic idle | 40 uA (tt) | 33.8 uA | 24.7 uA | 43.9 uA | cal |
-| start-up after a 1 ms ramp | 200 us | settled before the ramp ends | settled before the ramp ends | settled before the ramp ends | startup |
-| code after start-up | 12 to 19 (own) | 16 | 15 | 16 | startup |
-| temperature coefficient, box | 60 ppm/C (stretch 30) | 21.7 ppm/C | 44.1 ppm/C | 10.3 ppm/C | tc |
-| largest npn13G2 VCE, 3.6 V | 1.5 V | 1.31 V | 1.32 V | 1.31 V | tc |
-| PSRR at 10 kHz | 45 dB | 51.0 dB | 49.8 dB | 52.1 dB | psrr |
-| phase margin | 50 deg | 79.0 deg | 131.4 deg | 81.1 deg | loop |
-| unity-gain frequency | | 6.8 MHz | 1.2 MHz | 7.5 MHz | loop |
-| trim span and largest step | 12 mV, 0.8 mV (tt) | 12.07 mV, 0.793 mV | | | trim |
-| largest trim step at -40 and 85 C | 0.824 mV (own, tt) | 0.813 mV, 0.785 mV | | | trim |
+| reference after calibration | 1.210 to 1.230 V (tt), 1.195 to 1.245 V | 1.2206 V | 1.2275 V | 1.2098 V | cal |
+| calibrated code | 12 to 19 (own) | 16 | 16 | 17 | cal |
+| calibration done and settled | 300 us | 103.3 us | 103.5 us | 102.9 us | cal |
+| supply current, logic idle | 40 uA (tt) | 35.4 uA | 25.8 uA | 46.0 uA | cal |
+| largest npn13G2 VCE while calibrating | 1.5 V (own) | 1.362 V | 1.333 V | 1.370 V | cal |
+| START_ROWS
+| temperature coefficient, box | 60 ppm/C (stretch 30) | 34.8 ppm/C | SC_TC | 48.4 ppm/C | tc |
+| largest npn13G2 VCE, 3.6 V | 1.5 V | 1.353 V | SC_VCE | 1.336 V | tc |
+| code of the calibration-state search at 27 C | 12 to 19 (own) | 16 | 16 | 16 | tc |
+| PSRR at 10 kHz | 45 dB | 49.0 dB | 47.8 dB | 49.8 dB | psrr |
+| phase margin, worst 0 dB crossing | 50 deg | 100.3 deg | 102.8 deg | 97.8 deg | loop |
+| gain margin, worst -180 deg crossing | 10 dB (own) | 16.6 dB | 16.4 dB | 16.6 dB | loop |
+| 0 dB crossings | exactly 1 (own) | 1 | 1 | 1 | loop |
+| unity-gain frequency | | 0.83 MHz | 0.65 MHz | 1.03 MHz | loop |
+| LOAD_ROWS
+| TRIM_ROWS
 
-The calibration accuracy over mismatch (cal_error), the model, the logic bench and the flow are not built yet; signoff/pending lists them with every other open item.
+The drawn blocks, each judged alone by its own configuration (`signoff run signoff/dryref_qpair.toml` and the like) and by the project's rule measure (`make test-rules`):
+
+| block | drawing | area | DRC, LVS | largest N+ to tie distance (LU.b, 20 um) |
+|---|---|---|---|---|
+| dryref_qpair | 16 x 32 unit npn13G2 of the kit's cell, common centroid, ring of 100 dummies | 29913 um2 | clean, match | 2.1 um |
+| dryref_rptat | 24 + 16 equal rppd units interleaved, a dummy at each end | 2587 um2 | clean, match | no N+ area |
+| dryref_inpair | 2 x 6 fingers in ABBA order, a dummy at each end | 272 um2 | clean, match | 5.4 um |
+
+The calibration accuracy over mismatch from the real-number model (cal_error), the model, the logic bench and the flow are not built yet; signoff/pending lists them with every other open item.
 
 ## Commands
 
@@ -49,9 +60,20 @@ The tests (the project's own short tests, then `signoff run` on every configurat
 
 `.ci/run` installs what it uses and calls `make test`.
 
+Other targets, kept out of CI:
+
+| target | what it runs |
+|---|---|
+| `make layout` | the Magic scripts of the drawn blocks, into build/layout/ |
+| `make test-rules` | the rule measure's own tests, then LU.b and the wide-metal spacing on the drawn blocks (also part of `make test`) |
+| `make layout-png` | the pictures in doc/img/ |
+| `make cal-mismatch` | the whole-circuit calibration on three mismatch samples at tt |
+| `make mismatch-qpair` | the npn arrays alone in an ideal loop, 30 mismatch samples |
+| `make crossings` | each block's shortest bench, cal and psrr at the crossings of the specification's ranges (crossings/dryref_crossings.toml) |
+
 ## Tools
 
-The project needs ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, Tcl, make, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the sign-off command installed on this machine. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
+The project needs ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, Tcl, make, Magic, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the sign-off command installed on this machine. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
 ## Interface
 
@@ -65,9 +87,10 @@ The project needs ngspice 45 with XSPICE and its Icarus co-simulation library, I
 | done | dvdd | output | calibration finished |
 | trim[4:0] | dvdd | output | calibrated code |
 
-The analog top `dryref` (circuits/dryref.sp) carries the logic interface (cal, trim, cmp, ready). In simulation the logic rtl/dryref_cal.sv runs in Icarus behind ngspice's d_cosim, through benches/dryref_cal_logic.inc, with one standard-cell buffer on each output.
+The analog top `dryref` (circuits/dryref.sp) carries the logic interface (cal, trim, cmp, ready). It joins the two vref ports of `dryref_body`, which holds every block; the loop bench opens the loop between them. In simulation the logic rtl/dryref_cal.sv runs in Icarus behind ngspice's d_cosim, through benches/dryref_cal_logic.inc, with one standard-cell buffer on each output.
 
 ## Limitations
 
-- Q2's array units run near 8 nA with VBE near 0.53 V, below the 0.65 V that the kit states as the model's range. The design relies on the model's ideal exponential there.
+- Q2's array units run near 4 nA with VBE near 0.5 V, below the 0.65 V that the kit states as the model's range. The design relies on the model's ideal exponential there.
 - Noise is not simulated yet.
+- The whole circuit's operating point does not always converge in ngspice (612 npn13G2, most of them at zero bias while calibrating). The benches that need one try a few values of gmin in turn, and the calibration-state search runs as a transient from rest (doc/notes/core.md).

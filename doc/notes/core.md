@@ -71,3 +71,42 @@ The start-up bench stopped at slow_cold at 880 us with 'timestep too small' in t
 ## Planted fault: aimed at the calibration
 
 The planted fault dac_steering_swapped (tests/faults/dac_steering_swapped.patch) was first aimed at the tc bench's code row, the shortest bench that sees the code. In a whole CI run the faulty circuit's dc search converged at tt and fast_hot (code 31, over the 19 of the row) but three of its operating points at slow_cold did not, so that run gave no value and signoff counted no catch. The fault is now aimed at the cal bench's code row: with the patch applied to a copy, the whole-circuit calibration ended at code 31 at all three corners (`signoff sim signoff/dryref.toml cal --corner C` in the copy; vref 1.2701 V at tt, 1.2738 V at slow_cold, 1.2653 V at fast_hot).
+
+## Grown arrays, 256 units a side
+
+scripts/gen_qpair.tcl now types out a 16 x 32 common-centroid array (256 Q1 and 256 Q2 units) in a ring of 100 dummies, drawn by layout/dryref_qpair.tcl. At 128 a side the arrays with R1 and R2 gave 2.92 mV sigma at vref; the budget gives about 2.1 mV at 256. A 24 x 24 array (288 a side) was not tried, because one such array had stopped with 'timestep too small' in a Q2 unit. R1 and R2 are now built from half units (w=2u l=19u, 24 and 16 of them), so that R2 can move by about 0.11 mV/K at vref.
+
+Growing the arrays lowered vref at code 16 from 1.2253 V to 1.2048 V at tt (cal bench, schematic). The divider is now 14 over 75 units of 4.3 kohm (w=2u l=33u), where one Rb unit moves vref by about 2.7 mV, and the cal bench gives 1.2206 V at tt (code 16).
+
+## Loop compensation (gain margin)
+
+The loop gain of the first circuit crossed 0 dB once, but flattened near unity from about 1 to 7 MHz and reached -180 degrees only 1.9 dB under it. The loop bench now reads the phase margin at every 0 dB crossing and the gain at every -180 degree crossing. All figures below are from benches/loop.sp at tt on the 256-a-side arrays (schematic, options gmin=1e-13 itl1=1000 where slow_cold needed them), unless the line says extracted.
+
+| attempt | change | phase margin | gain margin | crossings | supply change |
+|---|---|---|---|---|---|
+| 0 | first circuit: tail 4 uA, common gate 2 uA a branch, cc 2.5 pF | 55.3 deg | 1.87 dB | 1 | |
+| 1 | cc 5 pF (w=58u) | 70.4 deg | 1.52 dB | 3 | 0 |
+| 2 | common gate 6 uA a branch | 84.6 deg | 9.39 dB | 1 | +8 uA |
+| 3 | tail 2 uA | 121.2 deg | 7.15 dB | 1 | -2 uA |
+| 4 | tail 2 uA, common gate 3 uA a branch | 114.9 deg | 10.16 dB | 1 | +0 uA |
+| 5 | tail 2 uA, common gate 4 uA a branch (kept) | 111.3 deg | 12.10 dB | 1 | +2 uA |
+| 6 | tail 2 uA, common gate 6 uA a branch | 107.1 deg | 14.63 dB | 1 | +6 uA |
+
+More cc moves the common gate's corner gm/(2 pi cc) down with the unity-gain frequency, so the margin does not grow. What sets it is the common gate's gm against the input pair's gm times the core's gain, so the tail was halved (gm1 halves, and the loop's unity-gain frequency falls to about 1 MHz) and the common-gate branches run at 4 uA. Attempt 5 gave 12.0 dB at slow_cold and 12.0 dB at fast_hot on the schematic. With the drawn core extracted the figures rose to 15.5, 15.3 and 15.4 dB (tt, slow_cold, fast_hot) with phase margins of 102.6, 105.2 and 100.1 degrees. The supply current at tt is 35.4 uA (cal bench).
+
+Halving the tail halves gm1, so the trim unit was halved too (16 um long instead of 8 um) and its width was set again:
+
+| attempt | unit width | largest step, tt | span, tt | largest step at -40 C and 85 C |
+|---|---|---|---|---|
+| 1 | 1.05 um | 0.7832 mV | 11.88 mV (missed) | 0.792 mV, 0.781 mV |
+| 2 | 1.066 um | 0.7942 mV | 12.04 mV | 0.803 mV, 0.792 mV |
+
+## Operating points of the whole circuit
+
+With 612 npn13g2 in the arrays, the operating points of the whole circuit failed far more often than with 324. ngspice's gmin and source stepping end in 'singular matrix' at the internal nodes of zero-biased units, and in a transient operating point that stops with 'timestep too small'. What was seen:
+
+- In the calibration state the core is off and every unit sits at zero bias. With the comparator near its trip, operating points failed at tt as well as at slow_cold, whatever gmin (1e-14 to 1e-11) and pivtol. The tc bench therefore takes the calibration-state code from one transient from rest, with the 32 codes stepped every 5 us, and applies the successive approximation to the comparator readings; it needs no operating point.
+- In the closed loop, which gmin converges changes with the corner and the code (slow_cold: 1e-14 and 1e-11 converged where 1e-13 and 1e-12 did not). Each operating-point bench now tries gmin of 1e-12, 1e-14, 1e-13 and 1e-11 in turn and uses the first that converges, also for its ac analyses. gmin of 1e-11 moves vref by about 2 mV, so it comes last.
+- pivtol=1e-20 in every run let one slow_cold loop run converge that failed without it.
+- The trim and load-step benches start from rest (uic) with a 10 us supply ramp, so they need no operating point.
+- During a supply ramp at -40 C, ngspice stalled ('timestep too small') in the bias block's xq3, and with xq3's self-heating off, in xq2h, and without the bias changes in a core unit. A 10 ns step limit let every such run through. A cap of 10 x 10 um on xq3's collector (qc3) let one more through.
