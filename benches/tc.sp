@@ -44,6 +44,7 @@ let highest = 0
 let lowest = 0
 let vref_hot_v = 0
 let vref_cold_v = 0
+let op_good = 0
 
 * calibrating at 27 C, the comparator read at the end of every code in one transient; an
 * operating point in this state, with 612 npn13g2 at zero bias and the comparator near its
@@ -124,19 +125,18 @@ foreach t -40 85
 end
 
 * closed loop, frozen code, swept from the hot end, where the loop starts most easily; ngspice's
-* own gmin and source stepping fail on this circuit at random, so each operating point takes the
-* first of a few gmin values that converges; a plot of empty vectors or nan, or the core's
-* zero-current state, counts as a failure
+* own gmin and source stepping fail on this circuit at random, and an operating point can land
+* in the core's zero-current state, so the sweep takes the first of a few gmin values that gives
+* every point with vref between 1.1 and 1.35 V
 alterparam calon = 0
 reset
-option temp = 27
 let op_good = 0
 foreach g 1e-12 1e-14 1e-13 1e-11
   if op_good eq 0
     option gmin = $g
-    op
-    if length(v(vref)) gt 0
-      if v(vref) ge 1.1 and v(vref) le 1.35
+    dc temp 85 -40 -5
+    if length(v(vref)) ge 26
+      if vecmin(v(vref)) ge 1.1 and vecmax(v(vref)) le 1.35
         let op_good = 1
         set gmin_used = $g
       end
@@ -144,18 +144,18 @@ foreach g 1e-12 1e-14 1e-13 1e-11
   end
 end
 if op_good eq 0
-  echo "error: the closed-loop operating point at 27 C did not converge"
+  echo "error: the closed-loop temperature sweep did not converge"
   quit 1
 end
-let vbg_v = v(xdut.xbody.vbg)
+let vbg_v = 1e9
+let vref27 = 1e9
+meas dc vbg_v find v(xdut.xbody.vbg) at=27
+meas dc vref27 find v(vref) at=27
+if vbg_v gt 1e8 or vref27 gt 1e8
+  echo "error: the sweep was not read at 27 C"
+  quit 1
+end
 echo "vbg_v = $&vbg_v"
-let vref27 = v(vref)
-dc temp 85 -40 -5
-let npoints = length(v(vref))
-if npoints lt 26
-  echo "error: the temperature sweep stopped after $&npoints points"
-  quit 1
-end
 let highest = vecmax(v(vref))
 let lowest = vecmin(v(vref))
 if not (lowest ge -1 and highest le 10)

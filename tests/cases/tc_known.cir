@@ -2,7 +2,7 @@ tc measurement, known temperature curve
 * the comparator is high for every code under {trip}, so the search ends at 19 at the default
 * vref peaks at 20 C: 1.22 - 1e-6*(t - 20)^2, a box of 27.71 ppm/C; vce peaks at 85 C on c1, 1.285 V,
 * unless bias_slope lifts the bias block's xq2 group over it
-* broken=1 makes every analysis at -40 C fail
+* broken=1 makes vref nan at -40 C, as a failed analysis leaves it
 .param code=16 calon=1 walk=1 t0=40u tc=5u tr=10n broken=0 bias_slope=0 trip=19.4
 bbad bad 0 v = ln(1 - 2*broken*(temper < -30))
 rbad bad 0 1k
@@ -17,7 +17,7 @@ vt3 trim3 t3p {1.2*(1-walk)*(floor(code/8) - 2*floor(code/16))}
 vt2 trim2 t2p {1.2*(1-walk)*(floor(code/4) - 2*floor(code/8))}
 vt1 trim1 t1p {1.2*(1-walk)*(floor(code/2) - 2*floor(code/4))}
 vt0 trim0 t0p {1.2*(1-walk)*(code - 2*floor(code/2))}
-bref vref 0 v = 1.22 - 1e-6*(temper - 20)*(temper - 20)
+bref vref 0 v = 1.22 - 1e-6*(temper - 20)*(temper - 20) + 1e-30*v(bad)
 xdut trim4 trim3 trim2 trim1 trim0 probes
 .subckt probes trim4 trim3 trim2 trim1 trim0
 xbody trim4 trim3 trim2 trim1 trim0 body

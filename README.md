@@ -35,8 +35,10 @@ The core's three matched blocks are drawn (layout/, Magic Tcl) and every bench o
 | gain margin, worst -180 deg crossing | 10 dB (own) | 16.6 dB | 16.4 dB | 16.6 dB | loop |
 | 0 dB crossings | exactly 1 (own) | 1 | 1 | 1 | loop |
 | unity-gain frequency | | 0.83 MHz | 0.65 MHz | 1.03 MHz | loop |
-| LOAD_ROWS
-| TRIM_ROWS
+| 2 uA load step on vref: opposite peak over first excursion | 0.3 (own) | 0.059 | 0.052 | 0.068 | loadstep |
+| 2 uA load step: peak deviation, time to stay within 0.1 mV | | 3.13 mV, 0.47 us | 3.31 mV, 0.55 us | 3.01 mV, 0.42 us | loadstep |
+| trim span and largest step | 12 mV, 0.8 mV (tt) | 12.04 mV, 0.794 mV | | | trim |
+| largest trim step at -40 and 85 C | 0.824 mV (own, tt) | 0.803 mV, 0.792 mV | | | trim |
 
 The drawn blocks, each judged alone by its own configuration (`signoff run signoff/dryref_qpair.toml` and the like) and by the project's rule measure (`make test-rules`):
 
