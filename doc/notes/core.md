@@ -110,3 +110,13 @@ With 612 npn13g2 in the arrays, the operating points of the whole circuit failed
 - pivtol=1e-20 in every run let one slow_cold loop run converge that failed without it.
 - The trim and load-step benches start from rest (uic) with a 10 us supply ramp, so they need no operating point.
 - During a supply ramp at -40 C, ngspice stalled ('timestep too small') in the bias block's xq3, and with xq3's self-heating off, in xq2h, and without the bias changes in a core unit. A 10 ns step limit let every such run through. A cap of 10 x 10 um on xq3's collector (qc3) let one more through.
+
+## Collector-emitter voltage of every npn13g2
+
+The vce figures of the tc, cal and startup benches now read every npn13g2 of the design: the two core arrays (through c1, e1, c2 and e2, which every unit of an array shares; the dummies sit at 0 V), the bias block's xq1 diode, its eight xq2 units and xq3. xq3's collector sat at its VBE plus the follower's VGS, 1.61 V at slow_cold. A cascode (xmq3c, gate on vcas) now holds it under vcas less a VGS, and the follower's gate stays on coll as before.
+
+The collectors still float up for a moment when cal falls and the replica sinks release before the core conducts. The largest figure of the cal runs is 1.370 V at fast_hot (cal bench, schematic with the drawn core extracted); the crossings and mismatch samples have not been run for it.
+
+## Loop bench on the top's own netlist
+
+dryref_body holds every block and has two vref ports, vref (load, divider, start-up comparator, wire load) and vdrive (the amplifier's output switch); dryref joins them. benches/loop.sp instantiates dryref_body from circuits/dryref.sp with the logic inputs at code 16 through 1 kohm, opens the loop between the two ports, and stops when vref at the operating point lies outside 1.15 to 1.30 V.
