@@ -15,8 +15,8 @@ The plan was reviewed for faults before design work started. The table keeps eac
    * - DR1
      - One npn13G2 a side draws about 25 mV of vbg sigma, which the calibration cannot see.
      - high
-     - 128 unit devices a side, separate instances, common-centroid order with a ring of 68 dummies (scripts/gen_qpair.tcl).
-     - ``make mismatch-qpair``: 30 samples at tt give 2.46 mV sigma on vbg. The calmodel bench is not built yet.
+     - 256 unit devices a side (128 in the first circuit), separate instances, common-centroid order with a ring of 100 dummies (scripts/gen_qpair.tcl), drawn in that order (layout/dryref_qpair.tcl).
+     - ``make mismatch-qpair``: 30 samples at tt gave 2.46 mV sigma on vbg with 128 a side; it has not been run at 256 a side. The calmodel bench is not finished (signoff/pending).
    * - DR2
      - Miller capacitance returned to the first-stage output ties the second stage's gate to vref, so supply rejection at 10 kHz equals the loop gain.
      - high
@@ -107,7 +107,7 @@ Cases from the review of the first landed circuit
      - The calibrated error over mismatch could not meet 10 mV at 3 sigma with 128 units a side, and the calibrated mean sat 5.5 mV high.
      - high
      - 256 units a side (16 x 32 array), the divider re-centred with half units (14 over 75); vref at code 16 is 1.2206 V at tt.
-     - calmodel (transistor half) over 30 samples at tt with the own row cal_dc_error; precal_error printed as the stretch row.
+     - Not yet covered: the transistor half of calmodel (30 samples at tt, own row on cal_dc_error) is not finished and stands in signoff/pending; make cal-mismatch exists and has not been run on this circuit.
    * - L3
      - When cal falls, the collectors float up before the core conducts.
      - medium
@@ -121,8 +121,8 @@ Cases from the review of the first landed circuit
    * - L5
      - The first stage's balance can differ between the calibration state and the closed loop.
      - medium
-     - Measured per sample: calmodel prints the calibration-state code, the closed-loop null code and their difference.
-     - calmodel over 30 samples at tt.
+     - Not measured yet: the per-sample comparison belongs to the unfinished transistor half of calmodel. Without mismatch, the calibration-state search (tc) and the transient calibration (cal) both give code 16 at tt.
+     - calmodel, once finished (signoff/pending).
    * - L6
      - The loop bench typed its own copy of the top and never checked its operating point.
      - low
@@ -131,8 +131,8 @@ Cases from the review of the first landed circuit
    * - L7
      - Supply current and trim step are specified at tt only.
      - low
-     - The datasheet will give both at every corner.
-     - cal and trim figures in README.
+     - README gives the supply current at every corner; the trim bench runs at tt (with -40 and 85 C) only.
+     - cal at every corner; trim at tt.
    * - L8
      - The gain margin is set by the common gate's gm, not by cc, and 6 uA a branch cost 41.8 uA.
      - high

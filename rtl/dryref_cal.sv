@@ -9,12 +9,11 @@ module dryref_cal (
 );
 
     localparam logic [4:0] TRIM_START = 5'b10000;
-    localparam logic [3:0] WAIT_PERIODS = 4'd15;
+    localparam logic [2:0] WAIT_PERIODS = 3'd4;
 
-    // the wait counter counts rising edges with ready high, so the first
-    // decision is taken fifteen edges after ready is first seen; ready can
-    // come at 2.4 V of avdd, and on a 1 ms ramp the wait lets avdd pass 2.8 V
-    logic [3:0] wait_count;
+    // the wait counter counts rising edges with ready high, so the
+    // first decision is taken four edges after ready is first seen
+    logic [2:0] wait_count;
     logic [4:0] trial;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -23,14 +22,14 @@ module dryref_cal (
             done       <= 1'b0;
             trim       <= TRIM_START;
             trial      <= TRIM_START;
-            wait_count <= 4'd0;
+            wait_count <= 3'd0;
         end else if (cal) begin
             if (!ready) begin
                 trim       <= TRIM_START;
                 trial      <= TRIM_START;
-                wait_count <= 4'd0;
+                wait_count <= 3'd0;
             end else if (wait_count != WAIT_PERIODS) begin
-                wait_count <= wait_count + 4'd1;
+                wait_count <= wait_count + 3'd1;
             end else begin
                 trim  <= (cmp ? trim : (trim & ~trial)) | (trial >> 1);
                 trial <= trial >> 1;

@@ -31,7 +31,7 @@ bcomparator cmp 0 v={dvdd} * max(0, min(1, 4 * ({target_code} + 0.5 - (
 xlogic dvdd vss clk rst_n ready cmp cal trim4 trim3 trim2 trim1 trim0 done dryref_cal_logic
 
 .control
-tran 50n 260u
+tran 50n 150u
 
 let failures = 0
 let half = dvdd / 2
@@ -53,13 +53,13 @@ if length(done_rise) gt 0
 end
 echo "done_us = $&done_us"
 
-* ready is first seen at the 32.5 us edge and the last decision is nineteen edges later
+* ready is first seen at the 32.5 us edge and the last decision is eight edges later
 if final_code ne target_code
   echo "FAIL: final code $&final_code, expected $&target_code"
   let failures = failures + 1
 end
-if done_us lt 222.5 or done_us gt 223
-  echo "FAIL: done rose at $&done_us us, expected 222.5 us"
+if done_us lt 112.5 or done_us gt 113
+  echo "FAIL: done rose at $&done_us us, expected 112.5 us"
   let failures = failures + 1
 end
 let level = v(cal)[last]

@@ -4,7 +4,7 @@ module dryref_cal_tb;
 
     localparam real CLOCK_PERIOD = 10000.0;
     localparam int  EDGE_LIMIT = 20000;
-    localparam int  FIRST_DECISION = 15;
+    localparam int  FIRST_DECISION = 4;
     localparam int  DONE_EDGE = FIRST_DECISION + 4;
 
     logic       clk = 1'b0;

@@ -17,7 +17,7 @@ DRYREF is a 1.22 V bandgap reference for an IHP SG13G2 sub-GHz transceiver. It r
 
 ## Results
 
-The core's three matched blocks are drawn (layout/, Magic Tcl) and every bench of the whole circuit simulates their capacitance extraction: dryref_qpair, dryref_rptat and dryref_inpair are extracted, and the other blocks are schematics with junction areas computed by the kit and estimated wire loads. The figures come from `signoff sim signoff/dryref.toml BENCH --corner C` runs of the committed circuit, which are the same decks that `signoff run signoff/dryref.toml` runs in CI.
+The core's three matched blocks are drawn (layout/, Magic Tcl) and every bench of the whole circuit simulates their capacitance extraction: dryref_qpair, dryref_rptat and dryref_inpair are extracted, and the other blocks are schematics with junction areas computed by the kit and estimated wire loads. signoff's table calls every row 'met on the schematic', because the other blocks are schematics; the deck of each run holds the three drawn blocks as extracted netlists with their wiring capacitance. The loop, psrr, loadstep, trim and tc figures come from the `signoff run signoff/dryref.toml` of the last check run of `.ci/run` (doc/notes/ci.md). The cal and start-up figures come from `signoff sim` runs of the same circuit and logic, because that check run had the logic's wait after ready set to fifteen periods (taken out again). The vce row at slow_cold with 3.6 V was not read: that tc run was still in a calibration-state operating point at 85 C after 30 minutes, and the calibration state is now read at 27 C only.
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
@@ -26,9 +26,11 @@ The core's three matched blocks are drawn (layout/, Magic Tcl) and every bench o
 | calibration done and settled | 300 us | 103.3 us | 103.5 us | 102.9 us | cal |
 | supply current, logic idle | 40 uA (tt) | 35.4 uA | 25.8 uA | 46.0 uA | cal |
 | largest npn13G2 VCE while calibrating | 1.5 V (own) | 1.362 V | 1.333 V | 1.370 V | cal |
-| START_ROWS
-| temperature coefficient, box | 60 ppm/C (stretch 30) | 34.8 ppm/C | SC_TC | 48.4 ppm/C | tc |
-| largest npn13G2 VCE, 3.6 V | 1.5 V | 1.353 V | SC_VCE | 1.336 V | tc |
+| start-up after a 1 ms ramp | 200 us | settled before the ramp ends | settled, at the wrong code (below) | settled before the ramp ends | startup |
+| code after start-up | 12 to 19 (own) | 16 | 31 (missed) | 16 | startup |
+| largest npn13G2 VCE during start-up | 1.5 V (own) | 1.364 V | 1.310 V | 1.361 V | startup |
+| temperature coefficient, box | 60 ppm/C (stretch 30) | 34.8 ppm/C | 12.2 ppm/C | 48.4 ppm/C | tc |
+| largest npn13G2 VCE, 3.6 V | 1.5 V | 1.353 V | not read (run did not finish) | 1.336 V | tc |
 | code of the calibration-state search at 27 C | 12 to 19 (own) | 16 | 16 | 16 | tc |
 | PSRR at 10 kHz | 45 dB | 49.0 dB | 47.8 dB | 49.8 dB | psrr |
 | phase margin, worst 0 dB crossing | 50 deg | 100.3 deg | 102.8 deg | 97.8 deg | loop |
@@ -48,7 +50,7 @@ The drawn blocks, each judged alone by its own configuration (`signoff run signo
 | dryref_rptat | 24 + 16 equal rppd units interleaved, a dummy at each end | 2587 um2 | clean, match | no N+ area |
 | dryref_inpair | 2 x 6 fingers in ABBA order, a dummy at each end | 272 um2 | clean, match | 5.4 um |
 
-The calibration accuracy over mismatch from the real-number model (cal_error), the model, the logic bench and the flow are not built yet; signoff/pending lists them with every other open item.
+The start-up bench at slow_cold ends at code 31 (1.1814 V), so the own row startup_code fails there; its cause is not found (doc/notes/logic.md). The calibration accuracy over mismatch (the transistor half of calmodel and the model's cal_error), the model, the logic bench and the flow are not built yet; signoff/pending lists them with every other open item.
 
 ## Commands
 

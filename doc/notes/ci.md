@@ -1,7 +1,22 @@
 # CI run time
 
-`.ci/run` on a clean clone of main (commit 3fb1c7e), with an empty HOME, on the 8-core machine took 988 s. `signoff run signoff/dryref.toml` spent 733 s in its spec check and 252 s on the planted fault, which reruns the cal bench at three corners on a patched copy. The project's own tests (logic, co-simulation, measurement known answers) take under a minute.
+## 256 units a side, drawn core extracted
 
-The longest bench is startup (1.3 ms of transient with the logic co-simulated): 624 s at tt and 555 s at slow_cold and fast_hot, run side by side. Next come cal (about 250 to 310 s a corner), trim (about 150 s at tt, with its -40 and 85 C runs beside it) and tc (under 130 s a corner).
+A check run of `.ci/run` on a clean clone of commit 55b0c4c with an empty HOME started on the 8-core machine while other simulations shared it. Its project tests passed (logic 2906 checks, co-simulation, 58 measurement cases, 53 rule-measure cases, LU.b and spacing on the three drawn blocks). In `signoff run signoff/dryref.toml`, the decks ran about eight at a time:
 
-An earlier run of the same circuits and benches (989 s) ended with one failure besides the open rows. signoff/pending listed precal_error, a stretch row that signoff reports as a note rather than a failure, and signoff refused the pending row. The row was taken off signoff/pending, and precal_error is still not built (it needs the calmodel bench).
+| bench | CPU time a run, as seen in that run |
+|---|---|
+| startup, 1.3 ms with the logic co-simulated | about 20 minutes |
+| tc at 3.6 V (calibration-state walk, then ops at -40 and 85 C, then the closed-loop sweep) | over 27 minutes at slow_cold, stuck in the 85 C operating point; 15 to 20 minutes elsewhere |
+| cal, 400 us | about 10 minutes |
+| trim, 385 us at 10 ns steps | about 10 minutes |
+| loop, psrr | under 2 minutes |
+| loadstep | about 3 minutes |
+
+The run had not finished when this note was written, and its verdict was not seen. Two items were known to fail: startup_code at slow_cold (code 31, doc/notes/logic.md), and the tc run at slow_cold with 3.6 V, which was still in a calibration-state operating point at 85 C. The calibration-state operating points at -40 and 85 C were then taken out of the tc bench, which now reads the calibration state at 27 C only; that change has not been through a whole CI run.
+
+With the larger arrays CI no longer stays near 30 minutes: startup alone takes about 20 minutes a corner, and the planted DAC fault reruns cal at three corners after the spec check.
+
+## 128 units a side, schematic only
+
+`.ci/run` on a clean clone of main (commit 3fb1c7e), with an empty HOME, on the 8-core machine took 988 s. `signoff run signoff/dryref.toml` spent 733 s in its spec check and 252 s on the planted fault, which reruns the cal bench at three corners on a patched copy. The longest bench was startup: 624 s at tt and 555 s at slow_cold and fast_hot, run side by side.

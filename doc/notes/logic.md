@@ -22,6 +22,13 @@ Loading only psp103.osdi gave "Unknown model type pspnqs103va - ignored" for eve
 
 ngspice 45 expands an environment variable at the start of an `.include` or `.lib` path, and an unset variable is a fatal error. The test deck names the standard cells and the lv MOS models through `$PDK_ROOT`, which the Makefile exports with a default of /opt/pdk.
 
-## Calibration at a low supply on a slow ramp
+## Start-up at slow_cold: code 31 (open)
 
-With the tail halved and the common-gate branches at 4 uA, the start-up bench (1 ms avdd ramp, dvdd first) ended at code 31 and 1.1814 V at slow_cold, while the cal bench (10 us ramp) found code 16 there. The input common mode 5 us before done was 1.4555 V against 2.0 V in the closed loop, which puts avdd near 2.45 V during the decisions: ready came at about 2.4 V. A dc walk of the codes in the calibration state at slow_cold found code 16 at avdd = 2.65 V. The wait after ready is now fifteen clock periods instead of four, so the decisions on a 1 ms ramp fall at about 2.85 V or more; on a 10 us ramp calibration ends about 110 us later than before (done at 222.5 us in tests/cases/cosim_sar.sp, 112.5 us before).
+With the tail halved and the common-gate branches at 4 uA, the start-up bench (1 ms avdd ramp, dvdd first) ends at code 31 and 1.1814 V at slow_cold, while the cal bench (10 us ramp) finds code 16 there and the start-up bench finds 16 at tt and fast_hot. The startup_code row fails at slow_cold.
+
+| attempt | change | vcm_cal_v (inp 5 us before done) | code |
+|---|---|---|---|
+| 1 | as built, first decision four clock periods after ready | 1.4555 V | 31 |
+| 2 | first decision fifteen periods after ready, so that avdd is higher | 1.7861 V | 31 |
+
+A dc walk of the 32 codes in the calibration state at slow_cold found code 16 with avdd at 2.65 V, so a low supply during the decisions alone does not explain it, and attempt 2 was taken out again. The cause is not found. Nothing else in the logic changed.
