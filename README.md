@@ -17,7 +17,7 @@ DRYREF is a 1.22 V bandgap reference for an IHP SG13G2 sub-GHz transceiver. It r
 
 ## Results
 
-The core's three matched blocks are drawn (layout/, Magic Tcl) and every bench of the whole circuit simulates their capacitance extraction: dryref_qpair, dryref_rptat and dryref_inpair are extracted, and the other blocks are schematics with junction areas computed by the kit and estimated wire loads. signoff's table calls every row 'met on the schematic', because the other blocks are schematics; the deck of each run holds the three drawn blocks as extracted netlists with their wiring capacitance. The loop, psrr, loadstep, trim and tc figures come from the `signoff run signoff/dryref.toml` of the last check run of `.ci/run` (doc/notes/ci.md). The cal and start-up figures come from `signoff sim` runs of the same circuit and logic, because that check run had the logic's wait after ready set to fifteen periods (taken out again). The vce row at slow_cold with 3.6 V was not read: that tc run was still in a calibration-state operating point at 85 C after 30 minutes, and the calibration state is now read at 27 C only.
+The core's three matched blocks are drawn (layout/, Magic Tcl) and every bench of the whole circuit simulates their capacitance extraction: dryref_qpair, dryref_rptat and dryref_inpair are extracted, and the other blocks are schematics with junction areas computed by the kit and estimated wire loads. signoff's table calls every row 'met on the schematic', because the other blocks are schematics; the deck of each run holds the three drawn blocks as extracted netlists with their wiring capacitance. The loop, psrr, loadstep, trim and tc figures come from the `signoff run signoff/dryref.toml` of the last check run of `.ci/run` (doc/notes/ci.md). The cal and start-up figures come from `signoff sim` runs of the same circuit and logic, because that check run had the logic's wait after ready set to fifteen periods (taken out again). That check run's tc at slow_cold with 3.6 V did not finish (it was still in a calibration-state operating point at 85 C), and the calibration state is now read at 27 C only; the slow_cold vce figure comes from a `signoff sim` run of the changed bench, and the tt and fast_hot tc figures from the check run.
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
@@ -30,7 +30,7 @@ The core's three matched blocks are drawn (layout/, Magic Tcl) and every bench o
 | code after start-up | 12 to 19 (own) | 16 | 31 (missed) | 16 | startup |
 | largest npn13G2 VCE during start-up | 1.5 V (own) | 1.364 V | 1.310 V | 1.361 V | startup |
 | temperature coefficient, box | 60 ppm/C (stretch 30) | 34.8 ppm/C | 12.2 ppm/C | 48.4 ppm/C | tc |
-| largest npn13G2 VCE, 3.6 V | 1.5 V | 1.353 V | not read (run did not finish) | 1.336 V | tc |
+| largest npn13G2 VCE, 3.6 V | 1.5 V | 1.353 V | 1.372 V (signoff sim, tc reading the calibration state at 27 C) | 1.336 V | tc |
 | code of the calibration-state search at 27 C | 12 to 19 (own) | 16 | 16 | 16 | tc |
 | PSRR at 10 kHz | 45 dB | 49.0 dB | 47.8 dB | 49.8 dB | psrr |
 | phase margin, worst 0 dB crossing | 50 deg | 100.3 deg | 102.8 deg | 97.8 deg | loop |
