@@ -16,7 +16,7 @@ COSIM_PARAM := $(RTL_OUT)/dryref_cal_cosim.param
 LOGIC_VVP   := $(LOGIC_OUT)/dryref_cal_tb.vvp
 OSDI_DIR    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 
-.PHONY: all rtl layout layout-png test-logic test-cosim test-measure test-rules test signoff cal cal-mismatch mismatch-qpair netlists crossings
+.PHONY: all rtl layout layout-png test-logic test-cosim test-measure test-retry test-rules test signoff cal cal-mismatch mismatch-qpair netlists crossings
 
 all: rtl
 
@@ -54,6 +54,10 @@ test-cosim: rtl
 test-measure:
 	tclsh tests/measure.tcl
 
+# the step-limit runner of the tc and calmodel benches
+test-retry:
+	tclsh tests/retry_test.tcl
+
 # drawn blocks: each layout script writes build/layout/CELL.gds from the project root
 LAYOUT_CELLS := dryref_qpair dryref_rptat dryref_inpair
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -85,7 +89,7 @@ netlists:
 signoff: rtl layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: rtl netlists test-logic test-cosim test-measure test-rules signoff
+test: rtl netlists test-logic test-cosim test-measure test-retry test-rules signoff
 
 # the main job: whole-circuit calibration at the typical corner
 cal: rtl

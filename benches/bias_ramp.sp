@@ -21,7 +21,7 @@ xgp1 avdd pbias avdd avdd sg13_hv_pmos w=31u l=8u ng=31
 
 .options method=gear reltol=1e-4
 .control
-tran 1u 1.3m
+tran 1u 1.3m 0 0.2u
 meas tran vfinal find v(avdd) at=1.29m
 meas tran isink find i(vsink) at=1.29m
 meas tran iunit find i(vunit) at=1.29m

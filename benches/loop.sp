@@ -29,19 +29,17 @@ vz vref vdrive dc 0 ac {vzac}
 iz 0 vdrive dc 0 ac {izac}
 
 .control
-* ngspice's own gmin and source stepping fail on this circuit at random; the first of a few
-* gmin values that converges also serves the ac analyses
+* below a gmin of 1e-10, ngspice's gmin and source stepping fail on this circuit at random
+* (every value from 1e-14 to 1e-11 failed at slow_cold), and a failed attempt voids the run.
+* 1e-10 lifts vref by about 15 mV at slow_cold, through the na currents of the array units;
+* the loop's poles move by a few percent
 let op_good = 0
-foreach g 1e-12 1e-14 1e-13 1e-11
-  if op_good eq 0
-    option gmin = $g
-    op
-    if length(v(vref)) gt 0
-      if v(vref) ge 1.1 and v(vref) le 1.35
-        let op_good = 1
-        set gmin_used = $g
-      end
-    end
+set gmin_used = 1e-10
+option gmin = $gmin_used
+op
+if length(v(vref)) gt 0
+  if v(vref) ge 1.1 and v(vref) le 1.35
+    let op_good = 1
   end
 end
 if op_good eq 0

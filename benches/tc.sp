@@ -49,8 +49,11 @@ let op_good = 0
 * calibrating at 27 C, the comparator read at the end of every code in one transient; an
 * operating point in this state, with 612 npn13g2 at zero bias and the comparator near its
 * trip, often fails to converge, and a transient from rest never needs one
+* benches/retry.tcl sets the step limit, and runs the deck again with another when ngspice
+* stalls in the bias block's xq3 during the ramp
 option temp = 27
-tran 20n 200u 0 10n uic
+set max_step = 10n
+tran 20n 200u 0 $max_step uic
 let t_end = time[length(time) - 1]
 if t_end lt 199.9e-6
   echo "error: the calibration-state transient stopped at $&t_end s"

@@ -66,9 +66,19 @@ xmc4 ok mir avdd avdd sg13_hv_pmos w=1u l=4u $ matches xmc3
 xmc5 bad ok avdd avdd sg13_hv_pmos w=1u l=4u $ small, drives the nor
 xmc6 bad nbias vss vss sg13_hv_nmos w=0.5u l=80u          $ about 20 na, only while avdd is low
 
-* ready is nor of q and bad
-xmo1 nor q avdd avdd sg13_hv_pmos w=1u l=0.5u             $ small logic, drives a latch input
-xmo2 ready bad nor avdd sg13_hv_pmos w=1u l=0.5u $ small logic
+* starved loop check, a fixed leak against a unit sink; both level checks above read a loop
+* idling at a few na as ready, because their currents vanish together
+xmk1 weak1 vss avdd avdd sg13_hv_pmos w=0.4u l=80u        $ four in series, 30 na at 2.5 v slow_cold
+xmk2 weak2 vss weak1 avdd sg13_hv_pmos w=0.4u l=80u $ same as xmk1
+xmk3 weak3 vss weak2 avdd sg13_hv_pmos w=0.4u l=80u $ same as xmk1
+xmk4 weak vss weak3 avdd sg13_hv_pmos w=0.4u l=80u $ same as xmk1
+xmk5 weak nbias vss vss sg13_hv_nmos w=1u l=4u            $ 1 ua once the loop runs
+
+* ready is nor of q, bad and weak
+xmo1 nor1 q avdd avdd sg13_hv_pmos w=1u l=0.5u            $ small logic, drives a latch input
+xmo2 nor2 bad nor1 avdd sg13_hv_pmos w=1u l=0.5u $ small logic
+xmo5 ready weak nor2 avdd sg13_hv_pmos w=1u l=0.5u $ small logic
 xmo3 ready q vss vss sg13_hv_nmos w=1u l=0.5u $ small logic
 xmo4 ready bad vss vss sg13_hv_nmos w=1u l=0.5u $ small logic
+xmo6 ready weak vss vss sg13_hv_nmos w=1u l=0.5u $ small logic
 .ends dryref_bias

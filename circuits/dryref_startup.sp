@@ -5,7 +5,15 @@
 xmw dead kick avdd avdd sg13_hv_pmos w=0.4u l=80u           $ a few na once the loop runs
 xcw avdd dead cap_cmim w=10u l=10u                        $ lifts dead during the avdd ramp
 xmd dead nbias vss vss sg13_hv_nmos w=1u l=4u            $ unit sink, far stronger than xmw
-xmk kick dead vss vss sg13_hv_nmos w=1u l=2u             $ switch, loop pmos limits the current
+
+* a slow avdd ramp lifts dead by a fraction of a na, less than xmd sinks while the loop idles
+* at a few na at -40 c, so a fixed leak keeps the kick on until the loop carries a few percent
+* of its current
+xml1 leak1 vss avdd avdd sg13_hv_pmos w=0.4u l=80u         $ four in series, 30 na at 2.5 v slow_cold
+xml2 leak2 vss leak1 avdd sg13_hv_pmos w=0.4u l=80u $ same as xml1
+xml3 leak3 vss leak2 avdd sg13_hv_pmos w=0.4u l=80u $ same as xml1
+xml4 dead vss leak3 avdd sg13_hv_pmos w=0.4u l=80u $ same as xml1
+xmk kick dead vss vss sg13_hv_nmos w=1u l=8u             $ switch, long so that a held kick stays gentle
 
 * vref against nbias
 xmt tail nbias vss vss sg13_hv_nmos w=0.5u l=80u           $ about 25 na

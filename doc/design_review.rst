@@ -16,7 +16,7 @@ The plan was reviewed for faults before design work started. The table keeps eac
      - One npn13G2 a side draws about 25 mV of vbg sigma, which the calibration cannot see.
      - high
      - 256 unit devices a side (128 in the first circuit), separate instances, common-centroid order with a ring of 100 dummies (scripts/gen_qpair.tcl), drawn in that order (layout/dryref_qpair.tcl).
-     - ``make mismatch-qpair``: 30 samples at tt gave 2.46 mV sigma on vbg with 128 a side; it has not been run at 256 a side. The calmodel bench is not finished (signoff/pending).
+     - ``make mismatch-qpair``: 30 samples at tt gave 2.46 mV sigma on vbg with 128 a side; it has not been run at 256 a side. At 256 a side the calmodel bench (30 samples at tt, extracted core) gave 15.3 mV sigma of vref at code 16 before calibration and 2.44 mV after (doc/notes/calmodel.md).
    * - DR2
      - Miller capacitance returned to the first-stage output ties the second stage's gate to vref, so supply rejection at 10 kHz equals the loop gain.
      - high
@@ -107,12 +107,12 @@ Cases from the review of the first landed circuit
      - The calibrated error over mismatch could not meet 10 mV at 3 sigma with 128 units a side, and the calibrated mean sat 5.5 mV high.
      - high
      - 256 units a side (16 x 32 array), the divider re-centred with half units (14 over 75); vref at code 16 is 1.2206 V at tt.
-     - Not yet covered: the transistor half of calmodel (30 samples at tt, own row on cal_dc_error) is not finished and stands in signoff/pending; make cal-mismatch exists and has not been run on this circuit.
+     - calmodel, 30 samples at tt with the own row cal_dc_error (±10 mV): mean 0.18 mV, 3 sigma 7.3 mV, so -7.14 to 7.51 mV (doc/notes/calmodel.md). make cal-mismatch: the logic found codes 19, 16 and 17 in three samples, the calmodel codes of the same samples (doc/notes/core.md).
    * - L3
      - When cal falls, the collectors float up before the core conducts.
      - medium
-     - Not changed in this circuit; the peak is read in every cal and startup run over every npn13g2 (cal_vce_peak and startup_vce_peak at 1.5 V).
-     - cal and startup at every corner. The crossings and mismatch samples have not been run for this figure.
+     - Not changed in this circuit; the peak is read in every cal and startup run over every npn13g2 (cal_vce_peak and startup_vce_peak at 1.5 V). It is 1.370 V at fast_hot and 1.369 V in three mismatch samples at tt.
+     - cal and startup at every corner; make cal-mismatch (three samples at tt). The crossings have not been run for this figure.
    * - L4
      - xq3's collector in dryref_bias sat at VBE plus the follower's VGS, 1.61 V at slow_cold, and the vce figures read only the core.
      - medium
@@ -121,8 +121,8 @@ Cases from the review of the first landed circuit
    * - L5
      - The first stage's balance can differ between the calibration state and the closed loop.
      - medium
-     - Not measured yet: the per-sample comparison belongs to the unfinished transistor half of calmodel. Without mismatch, the calibration-state search (tc) and the transient calibration (cal) both give code 16 at tt.
-     - calmodel, once finished (signoff/pending).
+     - Measured per sample: the calibration-state code minus the closed-loop null code was 0 in 21 of 30 samples and 1 in 9, so no load was added.
+     - calmodel, 30 samples at tt, with the own row cal_null_codes (-1 to 1 in every sample).
    * - L6
      - The loop bench typed its own copy of the top and never checked its operating point.
      - low
@@ -146,7 +146,7 @@ Cases from the review of the first landed circuit
    * - L10
      - Large arrays make the transient benches too long for CI.
      - high
-     - 256 a side; the CPU time of each bench is recorded in doc/notes/ci.md.
+     - 256 a side; the CPU time of each bench is recorded in doc/notes/ci.md. CI is no longer near 30 minutes: start-up takes about 20 minutes a corner and calmodel about 10 minutes a sample.
      - doc/notes/ci.md.
    * - L11
      - One whole R2 unit moves the slope at vref by 0.22 mV/K.

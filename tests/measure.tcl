@@ -299,5 +299,35 @@ if {[regexp -line {^tc_ppm} [read_file [file join $work tc_cold_fails run.log]]]
     incr passed
 }
 
+# calibration on transistors: both searches, both orders, the ends, and refused runs
+set calmodel_circuit [read_file [file join $cases calmodel_known.cir]]
+set calmodel_control [control_of [file join $root benches calmodel.sp]]
+set figures [run_case calmodel_high_trip $calmodel_circuit {} $calmodel_control]
+check calmodel_high_trip $figures cal_code 19 0
+check calmodel_high_trip $figures null_code 11 0
+check calmodel_high_trip $figures code_difference 8 0
+check calmodel_high_trip $figures precal_error_mv 3.4 0.0005
+check calmodel_high_trip $figures cal_dc_error_mv 1.0 0.0005
+check calmodel_high_trip $figures trip_changes 1 0
+check calmodel_high_trip $figures null_changes 1 0
+set figures [run_case calmodel_low_trip $calmodel_circuit {trip 8.5 null 22.5} $calmodel_control]
+check calmodel_low_trip $figures cal_code 8 0
+check calmodel_low_trip $figures null_code 22 0
+check calmodel_low_trip $figures code_difference -14 0
+check calmodel_low_trip $figures cal_dc_error_mv 9.8 0.0005
+set figures [run_case calmodel_ends $calmodel_circuit {trip 40 null -1} $calmodel_control]
+check calmodel_ends $figures cal_code 31 0
+check calmodel_ends $figures null_code 0 0
+check calmodel_ends $figures cal_dc_error_mv -8.6 0.0005
+check calmodel_ends $figures trip_changes 0 0
+check calmodel_ends $figures null_changes 0 0
+expect_failure calmodel_unsettled {run_case calmodel_unsettled $calmodel_circuit {tau 3u} $calmodel_control}
+set broken [string map {"rlag ideal inn 1k" "rlag ideal other 1k" "clag inn 0" "clag other 0"} $calmodel_circuit]
+expect_failure calmodel_missing_inn {run_case calmodel_missing_inn $broken {} $calmodel_control}
+set broken [string map {"bout out 0" "bout other 0"} $calmodel_circuit]
+expect_failure calmodel_missing_out {run_case calmodel_missing_out $broken {} $calmodel_control}
+set short [string map {"tran 20n 516.1u" "tran 20n 480u"} $calmodel_control]
+expect_failure calmodel_run_short {run_case calmodel_run_short $calmodel_circuit {} $short}
+
 puts "measure: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

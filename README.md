@@ -17,30 +17,35 @@ DRYREF is a 1.22 V bandgap reference for an IHP SG13G2 sub-GHz transceiver. It r
 
 ## Results
 
-The core's three matched blocks are drawn (layout/, Magic Tcl) and every bench of the whole circuit simulates their capacitance extraction: dryref_qpair, dryref_rptat and dryref_inpair are extracted, and the other blocks are schematics with junction areas computed by the kit and estimated wire loads. signoff's table calls every row 'met on the schematic', because the other blocks are schematics; the deck of each run holds the three drawn blocks as extracted netlists with their wiring capacitance. The loop, psrr, loadstep, trim and tc figures come from the `signoff run signoff/dryref.toml` of the last check run of `.ci/run` (doc/notes/ci.md). The cal and start-up figures come from `signoff sim` runs of the same circuit and logic, because that check run had the logic's wait after ready set to fifteen periods (taken out again). That check run's tc at slow_cold with 3.6 V did not finish (it was still in a calibration-state operating point at 85 C), and the calibration state is now read at 27 C only; the slow_cold vce figure comes from a `signoff sim` run of the changed bench, and the tt and fast_hot tc figures from the check run.
+The core's three matched blocks are drawn (layout/, Magic Tcl) and every bench of the whole circuit simulates their capacitance extraction: dryref_qpair, dryref_rptat and dryref_inpair are extracted, and the other blocks are schematics with junction areas computed by the kit and estimated wire loads. signoff's table calls every row 'met on the schematic', because the other blocks are schematics; the deck of each run holds the three drawn blocks as extracted netlists with their wiring capacitance. The figures below come from `signoff sim signoff/dryref.toml BENCH --corner C` runs of this circuit, one bench and corner at a time; the tc figures at slow_cold come from the run before the step-limit runner (benches/retry.tcl), whose 3.6 V run stalled, and the calmodel figures from the 30-sample run of doc/notes/calmodel.md.
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
 | reference after calibration | 1.210 to 1.230 V (tt), 1.195 to 1.245 V | 1.2206 V | 1.2275 V | 1.2098 V | cal |
 | calibrated code | 12 to 19 (own) | 16 | 16 | 17 | cal |
-| calibration done and settled | 300 us | 103.3 us | 103.5 us | 102.9 us | cal |
-| supply current, logic idle | 40 uA (tt) | 35.4 uA | 25.8 uA | 46.0 uA | cal |
+| calibration done and settled | 300 us | 103.3 us | 103.4 us | 102.9 us | cal |
+| supply current, logic idle | 40 uA (tt) | 35.6 uA | 26.0 uA | 46.2 uA | cal |
 | largest npn13G2 VCE while calibrating | 1.5 V (own) | 1.362 V | 1.333 V | 1.370 V | cal |
-| start-up after a 1 ms ramp | 200 us | settled before the ramp ends | settled, at the wrong code (below) | settled before the ramp ends | startup |
-| code after start-up | 12 to 19 (own) | 16 | 31 (missed) | 16 | startup |
-| largest npn13G2 VCE during start-up | 1.5 V (own) | 1.364 V | 1.310 V | 1.361 V | startup |
+| start-up after a 1 ms ramp | 200 us | settled before the ramp ends | settled before the ramp ends | settled before the ramp ends | startup |
+| code after start-up | 12 to 19 (own) | 16 | 16 | 16 | startup |
+| largest npn13G2 VCE during start-up | 1.5 V (own) | 1.364 V | 1.333 V | 1.361 V | startup |
+| avdd at the bias block's first ready, 1 ms ramp | 2.4 V or more (own) | 2.580 V | 2.621 V | 2.669 V | bias_ramp |
+| highest ready while avdd rises from 1.0 to 2.4 V | 1.5 V (own) | 1.18 V | 1.36 V | 0.00 V | bias_ramp |
 | temperature coefficient, box | 60 ppm/C (stretch 30) | 34.8 ppm/C | 12.2 ppm/C | 48.4 ppm/C | tc |
-| largest npn13G2 VCE, 3.6 V | 1.5 V | 1.353 V | 1.372 V (signoff sim, tc reading the calibration state at 27 C) | 1.336 V | tc |
+| largest npn13G2 VCE, 3.6 V | 1.5 V | 1.353 V | 1.373 V (3.0 V; the 3.6 V run stalled, see above) | 1.336 V | tc |
 | code of the calibration-state search at 27 C | 12 to 19 (own) | 16 | 16 | 16 | tc |
 | PSRR at 10 kHz | 45 dB | 49.0 dB | 47.8 dB | 49.8 dB | psrr |
-| phase margin, worst 0 dB crossing | 50 deg | 100.3 deg | 102.8 deg | 97.8 deg | loop |
-| gain margin, worst -180 deg crossing | 10 dB (own) | 16.6 dB | 16.4 dB | 16.6 dB | loop |
+| phase margin, worst 0 dB crossing | 50 deg | 99.4 deg | 101.8 deg | 97.0 deg | loop |
+| gain margin, worst -180 deg crossing | 10 dB (own) | 16.6 dB | 16.4 dB | 16.5 dB | loop |
 | 0 dB crossings | exactly 1 (own) | 1 | 1 | 1 | loop |
-| unity-gain frequency | | 0.83 MHz | 0.65 MHz | 1.03 MHz | loop |
+| unity-gain frequency | | 0.84 MHz | 0.66 MHz | 1.04 MHz | loop |
 | 2 uA load step on vref: opposite peak over first excursion | 0.3 (own) | 0.059 | 0.052 | 0.068 | loadstep |
 | 2 uA load step: peak deviation, time to stay within 0.1 mV | | 3.13 mV, 0.47 us | 3.31 mV, 0.55 us | 3.01 mV, 0.42 us | loadstep |
 | trim span and largest step | 12 mV, 0.8 mV (tt) | 12.04 mV, 0.794 mV | | | trim |
 | largest trim step at -40 and 85 C | 0.824 mV (own, tt) | 0.803 mV, 0.792 mV | | | trim |
+| error after a DC calibration on transistors, 30 samples | ±10 mV, mean and 3 sigma (own) | 0.18 mV, -7.14 to 7.51 mV | | | calmodel |
+| error at code 16 before calibration, 30 samples | printed (stretch) | 3.47 mV, -42.4 to 49.4 mV | | | calmodel |
+| calibration-state code minus closed-loop null code | -1 to 1, every sample (own) | 0 (21 samples), 1 (9 samples) | | | calmodel |
 
 The drawn blocks, each judged alone by its own configuration (`signoff run signoff/dryref_qpair.toml` and the like) and by the project's rule measure (`make test-rules`):
 
@@ -50,7 +55,7 @@ The drawn blocks, each judged alone by its own configuration (`signoff run signo
 | dryref_rptat | 24 + 16 equal rppd units interleaved, a dummy at each end | 2587 um2 | clean, match | no N+ area |
 | dryref_inpair | 2 x 6 fingers in ABBA order, a dummy at each end | 272 um2 | clean, match | 5.4 um |
 
-The start-up bench at slow_cold ends at code 31 (1.1814 V), so the own row startup_code fails there; its cause is not found (doc/notes/logic.md). The calibration accuracy over mismatch (the transistor half of calmodel and the model's cal_error), the model, the logic bench and the flow are not built yet; signoff/pending lists them with every other open item.
+The loop bench's operating point uses a gmin of 1e-10, which lifts vref there by about 19 mV (doc/notes/core.md). The calibration accuracy of the real-number model (cal_error), the model itself, the logic bench and the flow are not built yet, and the crossings have not been run; signoff/pending lists them with every other open item.
 
 ## Commands
 
@@ -97,4 +102,5 @@ The analog top `dryref` (circuits/dryref.sp) carries the logic interface (cal, t
 
 - Q2's array units run near 4 nA with VBE near 0.5 V, below the 0.65 V that the kit states as the model's range. The design relies on the model's ideal exponential there.
 - Noise is not simulated yet.
-- The whole circuit's operating point does not always converge in ngspice (612 npn13G2, most of them at zero bias while calibrating). The benches that need one try a few values of gmin in turn, and the calibration-state search runs as a transient from rest (doc/notes/core.md).
+- The whole circuit's operating point does not always converge in ngspice (612 npn13G2, most of them at zero bias while calibrating). The loop bench uses a gmin of 1e-10, psrr and tc try a few values in turn, and the calibration-state searches run as transients from rest (doc/notes/core.md).
+- The kit's npn13G2 can stall a transient ('timestep too small') at one step limit and not at another. The tc and calmodel benches run through benches/retry.tcl, which runs the deck again with the next limit of a list when it stalls and prints the figures of the first complete run.

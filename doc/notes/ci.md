@@ -1,5 +1,9 @@
 # CI run time
 
+## Calibration-state search at 27 C (commit 1caf73d)
+
+The CI run of commit 1caf73d took 2136 s. Its spec check took 1672 s and its fault run 438 s. It ended SIGNOFF FAIL on one row, startup_code at slow_cold (code 31, doc/notes/logic.md); tc passed at every corner, and the planted DAC fault was caught by tc_code.
+
 ## 256 units a side, drawn core extracted
 
 A check run of `.ci/run` on a clean clone of commit 55b0c4c with an empty HOME started on the 8-core machine while other simulations shared it. Its project tests passed (logic 2906 checks, co-simulation, 58 measurement cases, 53 rule-measure cases, LU.b and spacing on the three drawn blocks). In `signoff run signoff/dryref.toml`, the decks ran about eight at a time:

@@ -22,13 +22,16 @@ Loading only psp103.osdi gave "Unknown model type pspnqs103va - ignored" for eve
 
 ngspice 45 expands an environment variable at the start of an `.include` or `.lib` path, and an unset variable is a fatal error. The test deck names the standard cells and the lv MOS models through `$PDK_ROOT`, which the Makefile exports with a default of /opt/pdk.
 
-## Start-up at slow_cold: code 31 (open)
+## Start-up at slow_cold: code 31
 
-With the tail halved and the common-gate branches at 4 uA, the start-up bench (1 ms avdd ramp, dvdd first) ends at code 31 and 1.1814 V at slow_cold, while the cal bench (10 us ramp) finds code 16 there and the start-up bench finds 16 at tt and fast_hot. The startup_code row fails at slow_cold.
+With the tail halved and the common-gate branches at 4 uA, the start-up bench (1 ms avdd ramp, dvdd first) ended at code 31 and 1.1814 V at slow_cold, while the cal bench (10 us ramp) found code 16 there and the start-up bench found 16 at tt and fast_hot.
 
 | attempt | change | vcm_cal_v (inp 5 us before done) | code |
 |---|---|---|---|
 | 1 | as built, first decision four clock periods after ready | 1.4555 V | 31 |
 | 2 | first decision fifteen periods after ready, so that avdd is higher | 1.7861 V | 31 |
+| 3 | fixed leak into the start-up's dead node and a starved-loop check in ready (doc/notes/bias.md) | 1.8723 V | 16 |
 
-A dc walk of the 32 codes in the calibration state at slow_cold found code 16 with avdd at 2.65 V, so a low supply during the decisions alone does not explain it, and attempt 2 was taken out again. The cause is not found. Nothing else in the logic changed.
+A copy of the bench that saved the bias and amplifier nodes showed the cause. ready rose at 605 us with avdd at 1.79 V, and the five decisions fell between 645 and 690 us with avdd near 2.0 V. The bias loop idled there at a few nA (nbias 0.54 V against 0.92 V when running, vcas 1.15 V against 2.23 V), the amplifier's output sat at avdd and every decision kept its bit. The loop ran only from about 880 us. The kick had stopped because on a slow ramp the start-up's capacitor lifts dead by less than the unit sink draws from the idling loop, and both checks of ready passed the idling loop. Attempt 2 was taken out again. Nothing in the logic changed.
+
+With attempt 3 the start-up bench at slow_cold ends at code 16 and 1.2276 V (`signoff sim signoff/dryref.toml startup --corner slow_cold`).
