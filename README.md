@@ -17,7 +17,7 @@ DRYREF is a 1.22 V bandgap reference for an IHP SG13G2 sub-GHz transceiver. It r
 
 ## Results
 
-The core's three matched blocks are drawn (layout/, Magic Tcl) and every bench of the whole circuit simulates their capacitance extraction: dryref_qpair, dryref_rptat and dryref_inpair are extracted, and the other blocks are schematics with junction areas computed by the kit and estimated wire loads. signoff's table calls every row 'met on the schematic', because the other blocks are schematics; the deck of each run holds the three drawn blocks as extracted netlists with their wiring capacitance. The figures below come from `signoff sim signoff/dryref.toml BENCH --corner C` runs of this circuit, one bench and corner at a time; the tc figures at slow_cold come from the run before the step-limit runner (benches/retry.tcl), whose 3.6 V run stalled, and the calmodel figures from the 30-sample run of doc/notes/calmodel.md.
+The core's three matched blocks are drawn (layout/, Magic Tcl) and every bench of the whole circuit simulates their capacitance extraction: dryref_qpair, dryref_rptat and dryref_inpair are extracted, and the other blocks are schematics with junction areas computed by the kit and estimated wire loads. signoff's table calls every row 'met on the schematic', because the other blocks are schematics; the deck of each run holds the three drawn blocks as extracted netlists with their wiring capacitance. The figures below come from the `signoff run signoff/dryref.toml` of a `.ci/run` check on a clean clone of commit a915e02 (doc/notes/ci.md); `signoff sim` runs of each bench in the table, one bench and corner at a time, gave the same figures.
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
@@ -32,7 +32,7 @@ The core's three matched blocks are drawn (layout/, Magic Tcl) and every bench o
 | avdd at the bias block's first ready, 1 ms ramp | 2.4 V or more (own) | 2.580 V | 2.621 V | 2.669 V | bias_ramp |
 | highest ready while avdd rises from 1.0 to 2.4 V | 1.5 V (own) | 1.18 V | 1.36 V | 0.00 V | bias_ramp |
 | temperature coefficient, box | 60 ppm/C (stretch 30) | 34.8 ppm/C | 12.2 ppm/C | 48.4 ppm/C | tc |
-| largest npn13G2 VCE, 3.6 V | 1.5 V | 1.353 V | 1.373 V (3.0 V; the 3.6 V run stalled, see above) | 1.336 V | tc |
+| largest npn13G2 VCE, 3.6 V | 1.5 V | 1.353 V | 1.372 V | 1.336 V | tc |
 | code of the calibration-state search at 27 C | 12 to 19 (own) | 16 | 16 | 16 | tc |
 | PSRR at 10 kHz | 45 dB | 49.0 dB | 47.8 dB | 49.8 dB | psrr |
 | phase margin, worst 0 dB crossing | 50 deg | 99.4 deg | 101.8 deg | 97.0 deg | loop |

@@ -1,5 +1,21 @@
 # CI run time
 
+## Start-up leak, calmodel on transistors (commit a915e02)
+
+A check run of `.ci/run` on a clean clone of commit a915e02 with an empty HOME ended with exit 0 after 4552 s: SIGNOFF OPEN for dryref (only the pending rows failed) and SIGNOFF PASS for dryref_qpair, dryref_rptat and dryref_inpair. The spec check took 3709 s and the fault run 773 s (the DAC fault caught by tc_code). The clone had no ../shared, so its lock check was not applicable there. Wall time of each run, from the files in its folder:
+
+| bench | runs | time a run |
+|---|---|---|
+| startup | 3 | 912 to 1214 s |
+| tc (two supplies a corner; the slow_cold 3.6 V run stalled once at 10 ns and ran at 7 ns) | 6 | 422 to 1437 s |
+| calmodel (three of 30 samples stalled once at 50 ns and ran at 20 ns) | 30 | 472 to 685 s |
+| cal | 3 | 387 to 557 s |
+| trim | 3 | 270 to 296 s |
+| loadstep | 3 | 198 to 232 s |
+| loop, psrr, block benches | 3 each | under 85 s |
+
+calmodel's 30 samples add about 280 minutes of CPU, so CI now takes about 76 minutes on the 8-core machine.
+
 ## Calibration-state search at 27 C (commit 1caf73d)
 
 The CI run of commit 1caf73d took 2136 s. Its spec check took 1672 s and its fault run 438 s. It ended SIGNOFF FAIL on one row, startup_code at slow_cold (code 31, doc/notes/logic.md); tc passed at every corner, and the planted DAC fault was caught by tc_code.
