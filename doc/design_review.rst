@@ -112,7 +112,7 @@ Cases from the review of the first landed circuit
      - When cal falls, the collectors float up before the core conducts.
      - medium
      - Not changed in this circuit; the peak is read in every cal and startup run over every npn13g2 (cal_vce_peak and startup_vce_peak at 1.5 V). It is 1.370 V at fast_hot and 1.369 V in three mismatch samples at tt.
-     - cal and startup at every corner; make cal-mismatch (three samples at tt). The crossings have not been run for this figure.
+     - cal and startup at every corner; make cal-mismatch (three samples at tt); cal at the four crossings, 1.334 to 1.368 V (doc/notes/crossings.md).
    * - L4
      - xq3's collector in dryref_bias sat at VBE plus the follower's VGS, 1.61 V at slow_cold, and the vce figures read only the core.
      - medium
