@@ -31,8 +31,8 @@ iz 0 vdrive dc 0 ac {izac}
 .control
 * below a gmin of 1e-10, ngspice's gmin and source stepping fail on this circuit at random
 * (every value from 1e-14 to 1e-11 failed at slow_cold), and a failed attempt voids the run.
-* 1e-10 lifts vref by about 15 mV at slow_cold, through the na currents of the array units;
-* the loop's poles move by a few percent
+* 1e-10 lifts vref by 15 to 24 mV, through the na currents of the array units; the margins
+* moved by under 2 degrees and 0.2 db against runs at 1e-12
 let op_good = 0
 set gmin_used = 1e-10
 option gmin = $gmin_used

@@ -68,7 +68,7 @@ xmc6 bad nbias vss vss sg13_hv_nmos w=0.5u l=80u          $ about 20 na, only wh
 
 * starved loop check, a fixed leak against a unit sink; both level checks above read a loop
 * idling at a few na as ready, because their currents vanish together
-xmk1 weak1 vss avdd avdd sg13_hv_pmos w=0.4u l=80u        $ four in series, 30 na at 2.5 v slow_cold
+xmk1 weak1 vss avdd avdd sg13_hv_pmos w=0.4u l=80u        $ four in series, 70 na at 2.5 v slow_cold, 120 na at tt
 xmk2 weak2 vss weak1 avdd sg13_hv_pmos w=0.4u l=80u $ same as xmk1
 xmk3 weak3 vss weak2 avdd sg13_hv_pmos w=0.4u l=80u $ same as xmk1
 xmk4 weak vss weak3 avdd sg13_hv_pmos w=0.4u l=80u $ same as xmk1

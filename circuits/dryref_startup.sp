@@ -9,7 +9,7 @@ xmd dead nbias vss vss sg13_hv_nmos w=1u l=4u            $ unit sink, far strong
 * a slow avdd ramp lifts dead by a fraction of a na, less than xmd sinks while the loop idles
 * at a few na at -40 c, so a fixed leak keeps the kick on until the loop carries a few percent
 * of its current
-xml1 leak1 vss avdd avdd sg13_hv_pmos w=0.4u l=80u         $ four in series, 30 na at 2.5 v slow_cold
+xml1 leak1 vss avdd avdd sg13_hv_pmos w=0.4u l=80u         $ four in series, 70 na at 2.5 v slow_cold, 120 na at tt
 xml2 leak2 vss leak1 avdd sg13_hv_pmos w=0.4u l=80u $ same as xml1
 xml3 leak3 vss leak2 avdd sg13_hv_pmos w=0.4u l=80u $ same as xml1
 xml4 dead vss leak3 avdd sg13_hv_pmos w=0.4u l=80u $ same as xml1

@@ -55,7 +55,7 @@ The drawn blocks, each judged alone by its own configuration (`signoff run signo
 | dryref_rptat | 24 + 16 equal rppd units interleaved, a dummy at each end | 2587 um2 | clean, match | no N+ area |
 | dryref_inpair | 2 x 6 fingers in ABBA order, a dummy at each end | 272 um2 | clean, match | 5.4 um |
 
-The loop bench's operating point uses a gmin of 1e-10, which lifts vref there by about 19 mV (doc/notes/core.md). The calibration accuracy of the real-number model (cal_error), the model itself, the logic bench and the flow are not built yet, and the runs at the crossings stopped on numerical failures at the cold corners (doc/notes/crossings.md); signoff/pending lists them with every other open item.
+The loop bench's operating point uses a gmin of 1e-10, which lifts vref there by 15 to 24 mV (doc/notes/core.md). The calibration accuracy of the real-number model (cal_error), the model itself, the logic bench and the flow are not built yet, and the runs at the crossings stopped on numerical failures at the cold corners (doc/notes/crossings.md); signoff/pending lists them with every other open item.
 
 ## Commands
 

@@ -8,7 +8,7 @@ The temperature-flat current for pbias is the sum of VBE/R (an npn with an NMOS 
 
 The kick pin is the gate of the loop PMOS mirror. dryref_startup starts the loop by sinking current out of kick, which pulls that gate towards vss.
 
-ready is the NOR of three checks. The first compares an nbias-gated sink against one pbias unit. The second compares avdd/2, taken from four equal diode-connected PMOS in their own wells, with the replica source voltage (about 1.27 V). The third compares a unit sink on nbias (1 uA once the loop runs) with a fixed leak, four PMOS (w=0.4u l=80u) in series with their gates on vss, which gives about 30 nA at 2.5 V at slow_cold. The first two read a loop that idles at a few nA as ready, because both of their currents vanish together and the replica source then sits far below avdd/2; the third does not. The checks are followed by full-swing nodes, so the NOR draws no static current.
+ready is the NOR of three checks. The first compares an nbias-gated sink against one pbias unit. The second compares avdd/2, taken from four equal diode-connected PMOS in their own wells, with the replica source voltage (about 1.27 V). The third compares a unit sink on nbias (1 uA once the loop runs) with a fixed leak, four PMOS (w=0.4u l=80u) in series with their gates on vss, which gives 70 nA at 2.5 V at slow_cold, 120 nA at tt and 131 to 167 nA at 3.6 V (an operating point of the stack alone into 0.1 V). The first two read a loop that idles at a few nA as ready, because both of their currents vanish together and the replica source then sits far below avdd/2; the third does not. The checks are followed by full-swing nodes, so the NOR draws no static current.
 
 In dryref_startup the dead node is pulled up by a weak PMOS whose gate is kick, by a MIM capacitor to avdd during the ramp and by the same fixed leak as the third check. It is pulled down by a unit sink on nbias, so the kick stays on until the loop carries a few percent of its current. The kick switch is w=1u l=8u. The core kick is a pair steered between nbias (on a 4x wider device) and vref. Its output and calh are combined by a NOR whose output switches three unit sinks onto x, in series with a switch gated by call.
 
@@ -52,4 +52,4 @@ ready_low_max_v is the highest level of ready while avdd rises from 1.0 to 2.4 V
 
 ## Open points
 
-The level check of ready trips between about 40 % and 70 % of final over temperature rather than at 80 %, because its reference is the flat current. The supply check trips at 2.58 to 2.67 V on the 1 ms ramp, set by twice the replica source voltage. The nbias current follows the rppd spread, so it is 0.70 uA at slow_cold and 1.32 uA at fast_hot, and it is somewhat steeper than PTAT (ratio 1.53 to 1.54). The core kick releases slowly at slow_cold because its comparator runs on about 25 nA (1 uA still flows 1 us after vref passes 1.0 V), and the stand-in in bias_kick.sp has no regulation, so vref overshoots to avdd. idd_bias_ua includes both leak stacks, whose share was not measured apart.
+The level check of ready trips between about 40 % and 70 % of final over temperature rather than at 80 %, because its reference is the flat current. The supply check trips at 2.58 to 2.67 V on the 1 ms ramp, set by twice the replica source voltage. The nbias current follows the rppd spread, so it is 0.70 uA at slow_cold and 1.32 uA at fast_hot, and it is somewhat steeper than PTAT (ratio 1.53 to 1.54). The core kick releases slowly at slow_cold because its comparator runs on about 25 nA (1 uA still flows 1 us after vref passes 1.0 V), and the stand-in in bias_kick.sp has no regulation, so vref overshoots to avdd. idd_bias_ua includes both leak stacks, about 0.24 uA at tt by the figure above.

@@ -48,7 +48,7 @@ tests/measure.tcl runs the bench's control block against tests/cases/calmodel_kn
 | cal_dc_error_mv | 0.18 | 2.44 | -7.14 | 7.51 | -4.63 to 4.82 |
 | precal_error_mv | 3.47 | 15.30 | -42.44 | 49.38 | -37.18 to 37.65 |
 
-cal_code ranged from 3 to 28. code_difference was 0 in 21 samples and 1 in 9, never negative, so the calibration-state code sits at most one code above the closed-loop null (L5); the shift of the first stage's balance between the two states is below one code, and no load was added. Every walk changed sign once, and the largest walk_settle_mv was 0.00024 mV. Samples 1 to 3 found codes 19, 16 and 17, the codes that the cal bench's logic found in the same samples (doc/notes/core.md). Without mismatch the bench gives code 16 in both states and 0.593 mV (benches/retry.tcl, first limit).
+cal_code ranged from 3 to 28. code_difference was 0 in 21 samples and 1 in 9, never negative, so the calibration-state code sits at most one code above the closed-loop null (L5); the shift of the first stage's balance between the two states is below one code, and no load was added. Every walk changed sign once, and the largest walk_settle_mv was 0.00024 mV. Samples 1 to 3 found codes 19, 16 and 17, the codes that the cal bench's logic found in the same samples (doc/notes/core.md). Without mismatch the bench gives code 16 in both states and 0.593 mV (benches/retry.tcl, first limit). The check run of commit a915e02 (doc/notes/ci.md) ran the 30 samples through benches/retry.tcl and gave the same figures, three samples at the second limit.
 
 ## Failures met
 

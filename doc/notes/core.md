@@ -108,7 +108,7 @@ With 612 npn13g2 in the arrays, the operating points of the whole circuit failed
 - In the calibration state the core is off and every unit sits at zero bias. With the comparator near its trip, operating points failed at tt as well as at slow_cold, whatever gmin (1e-14 to 1e-11) and pivtol. The tc bench therefore takes the calibration-state code from one transient from rest, with the 32 codes stepped every 5 us, and applies the successive approximation to the comparator readings; it needs no operating point.
 - In the closed loop, which gmin converges changes with the corner and the code (slow_cold: 1e-14 and 1e-11 converged where 1e-13 and 1e-12 did not). Each operating-point bench now tries gmin of 1e-12, 1e-14, 1e-13 and 1e-11 in turn and uses the first that converges, also for its ac analyses. gmin of 1e-11 moves vref by about 2 mV, so it comes last.
 - pivtol=1e-20 in every run let one slow_cold loop run converge that failed without it.
-- A failed attempt prints ngspice errors, and signoff voids a run that printed one, so a retry list helps only when its first value converges. After the start-up change of doc/notes/bias.md, the loop bench's operating point at slow_cold failed at every gmin from 1e-14 to 1e-11 and converged at 1e-10. The loop bench now uses 1e-10 alone. It lifts vref at the operating point by about 19 mV (1.2396 V at tt, 1.2430 V at slow_cold, 1.2337 V at fast_hot), through the nA currents of the array units, and left the margins within 2 degrees and 0.2 dB of the runs at 1e-12 (`signoff sim signoff/dryref.toml loop`: PM 99.4, 101.8 and 97.0 degrees, GM 16.6, 16.4 and 16.5 dB, UGF 0.84, 0.66 and 1.04 MHz at tt, slow_cold and fast_hot).
+- A failed attempt prints ngspice errors, and signoff voids a run that printed one, so a retry list helps only when its first value converges. After the start-up change of doc/notes/bias.md, the loop bench's operating point at slow_cold failed at every gmin from 1e-14 to 1e-11 and converged at 1e-10. The loop bench now uses 1e-10 alone. It lifts vref at the operating point by 15 to 24 mV against the cal bench's calibrated figures (1.2396 V at tt, 1.2430 V at slow_cold, 1.2337 V at fast_hot), through the nA currents of the array units, and left the margins within 2 degrees and 0.2 dB of the runs at 1e-12 (`signoff sim signoff/dryref.toml loop`: PM 99.4, 101.8 and 97.0 degrees, GM 16.6, 16.4 and 16.5 dB, UGF 0.84, 0.66 and 1.04 MHz at tt, slow_cold and fast_hot).
 - The trim and load-step benches start from rest (uic) with a 10 us supply ramp, so they need no operating point.
 - During a supply ramp at -40 C, ngspice stalled ('timestep too small') in the bias block's xq3, and with xq3's self-heating off, in xq2h, and without the bias changes in a core unit. A 10 ns step limit let every such run through. A cap of 10 x 10 um on xq3's collector (qc3) let one more through.
 
@@ -116,7 +116,7 @@ With 612 npn13g2 in the arrays, the operating points of the whole circuit failed
 
 The vce figures of the tc, cal and startup benches now read every npn13g2 of the design: the two core arrays (through c1, e1, c2 and e2, which every unit of an array shares; the dummies sit at 0 V), the bias block's xq1 diode, its eight xq2 units and xq3. xq3's collector sat at its VBE plus the follower's VGS, 1.61 V at slow_cold. A cascode (xmq3c, gate on vcas) now holds it under vcas less a VGS, and the follower's gate stays on coll as before.
 
-The collectors still float up for a moment when cal falls and the replica sinks release before the core conducts. The largest figure of the cal runs is 1.370 V at fast_hot (cal bench, schematic with the drawn core extracted), and 1.369 V in three mismatch samples at tt (below); the crossings have not been run for it.
+The collectors still float up for a moment when cal falls and the replica sinks release before the core conducts. The largest figure of the cal runs is 1.370 V at fast_hot (cal bench, schematic with the drawn core extracted), 1.369 V in three mismatch samples at tt (below), and at most 1.368 V at the four crossings (doc/notes/crossings.md).
 
 ## Loop bench on the top's own netlist
 
