@@ -103,14 +103,16 @@ cal-mismatch: rtl layout
 mismatch-qpair:
 	signoff sim signoff/dryref.toml qpair_mismatch --corner tt --samples 30
 
-# each block's shortest bench, then cal and psrr, at the crossings of the specification's
-# ranges; outside CI, and every run is kept, failures too
+# each block's shortest bench, then loop, trim, loadstep, psrr and cal, at the crossings of
+# the specification's ranges; outside CI, and every run is kept, failures too. CROSSING_JOBS
+# runs side by side, one ngspice thread each
 CROSSING_CORNERS := slow_cold_high fast_hot_low slow_mos_fast_passives fast_mos_slow_passives
 CROSSING_BENCHES := bias latch lsup bias_kick loop trim loadstep psrr cal
+CROSSING_JOBS ?= 6
 
 crossings: rtl layout
 	mkdir -p build/crossings
 	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
-	  signoff sim crossings/dryref_crossings.toml $$bench --corner $$corner \
-	    --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1; \
-	  tail -n 3 build/crossings/$$bench.$$corner.log; done; done
+	  echo $$bench $$corner; done; done | xargs -P $(CROSSING_JOBS) -L 1 sh -c \
+	  'signoff sim crossings/dryref_crossings.toml $$0 --corner $$1 --out build/crossings/$$0.$$1 \
+	    > build/crossings/$$0.$$1.log 2>&1; tail -n 3 build/crossings/$$0.$$1.log'

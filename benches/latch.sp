@@ -39,9 +39,10 @@ xready avddr dvdd inr avddr clkr qr 0 dryref_latch
 .control
 let half = dvddc/2
 save clk q qi qr vdata#branch vidle#branch vready#branch
-* keep the step at 2 ns or less, because with 5 ns steps the solver once
-* flipped the slave loop while s switched and the clock was high
-tran 5n 92u 0 2n
+* keep the step at 1 ns or less: with 5 ns steps the solver once flipped the slave loop while s
+* switched and the clock was high, and with 2 ns it stalled on a rising clock edge at ss, -40 c
+* and 3.6 v (60 us, node clkr), where 1 and 1.5 ns ran through
+tran 5n 92u 0 1n
 
 * decisions, checked from 1 us after each falling edge to the next one
 compose expect values 0 1 0 1 1 0 1 0 1

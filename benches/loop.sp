@@ -1,14 +1,19 @@
 dryref loop gain at the amplifier's drive to vref
 .include circuits/dryref.sp
-.options method=gear reltol=1e-4 itl1=1000
+* itl4 and chgtol serve the seeding transient of benches/retry.tcl, as in the cal bench
+.options method=gear reltol=1e-4 itl1=1000 itl4=200 chgtol=1e-16
 .param vzac=1 izac=0
 
 * closed loop, code 16, clock parked, logic inputs through 1 kohm
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
-vcal cals 0 0
+* the supplies, cal and trim4 follow their pwl in the seeding transient of benches/retry.tcl only
+vavdd avdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vdvdd dvdd 0 dc {dvdd} pwl(0 0 10u {dvdd})
+* the seeding transient holds cal high through the ramp, so that the core starts at the full
+* supply, as it does after a calibration; with the core starting on the ramp, the seed stalled
+* in the npn arrays at -40 c at every step limit
+vcal cals 0 dc 0 pwl(0 0 10u {dvdd} 20u {dvdd} 20.01u 0)
 rcal cals cal 1k
-vt4 t4s 0 {dvdd}
+vt4 t4s 0 dc {dvdd} pwl(0 0 10u {dvdd})
 rt4 t4s trim4 1k
 vt3 t3s 0 0
 rt3 t3s trim3 1k
@@ -29,13 +34,14 @@ vz vref vdrive dc 0 ac {vzac}
 iz 0 vdrive dc 0 ac {izac}
 
 .control
-* below a gmin of 1e-10, ngspice's gmin and source stepping fail on this circuit at random
-* (every value from 1e-14 to 1e-11 failed at slow_cold), and a failed attempt voids the run.
-* 1e-10 lifts vref by 15 to 24 mV, through the na currents of the array units; the margins
-* moved by under 2 degrees and 0.2 db against runs at 1e-12
-let op_good = 0
-set gmin_used = 1e-10
+* the operating point is taken at a gmin of 1e-14: at the default 1e-12, psrr's was still
+* stepping gmin after 25 minutes at fast_mos_slow_passives, and 1e-14 converged there at once.
+* where it fails from ngspice's own start, as it did at -40 c at random for every gmin from
+* 1e-14 to 1e-10, benches/retry.tcl -seed runs the deck again from the nodesets of a
+* transient from rest
+set gmin_used = 1e-14
 option gmin = $gmin_used
+let op_good = 0
 op
 if length(v(vref)) gt 0
   if v(vref) ge 1.1 and v(vref) le 1.35

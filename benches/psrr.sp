@@ -1,13 +1,18 @@
 dryref supply rejection at mid code
 .include circuits/dryref.sp
-.options method=gear reltol=1e-4 itl1=1000
+* itl4 and chgtol serve the seeding transient of benches/retry.tcl, as in the cal bench
+.options method=gear reltol=1e-4 itl1=1000 itl4=200 chgtol=1e-16
 
 * closed loop, code 16, clock parked
-vavdd avdd 0 dc {vdd} ac 1
-vdvdd dvdd 0 {dvdd}
-vcal cals 0 0
+* the supplies, cal and trim4 follow their pwl in the seeding transient of benches/retry.tcl only
+vavdd avdd 0 dc {vdd} ac 1 pwl(0 0 10u {vdd})
+vdvdd dvdd 0 dc {dvdd} pwl(0 0 10u {dvdd})
+* the seeding transient holds cal high through the ramp, so that the core starts at the full
+* supply, as it does after a calibration; with the core starting on the ramp, the seed stalled
+* in the npn arrays at -40 c at every step limit
+vcal cals 0 dc 0 pwl(0 0 10u {dvdd} 20u {dvdd} 20.01u 0)
 rcal cals cal 1k
-vt4 t4s 0 {dvdd}
+vt4 t4s 0 dc {dvdd} pwl(0 0 10u {dvdd})
 rt4 t4s trim4 1k
 vt3 trim3 0 0
 vt2 trim2 0 0
@@ -19,23 +24,21 @@ xcload vref 0 cap_cmim w=57.7u l=57.7u
 .nodeset v(vref)=1.22
 
 .control
-* ngspice's own gmin and source stepping fail on this circuit at random; the first of a few
-* gmin values that converges also serves the ac analysis
+* the operating point is taken at a gmin of 1e-14, from the nodesets of a transient from rest
+* where it fails from ngspice's own start (benches/retry.tcl -seed, as in the loop bench)
+option gmin = 1e-14
+* a failed operating point leaves no vector vref, and the test on its length is then false
 let op_good = 0
-foreach g 1e-14 1e-12 1e-13 1e-11
-  if op_good eq 0
-    option gmin = $g
-    op
-    if length(v(vref)) gt 0
-      if v(vref) ge 1.1 and v(vref) le 1.35
-        let op_good = 1
-        set gmin_used = $g
-      end
-    end
-  end
+op
+if length(v(vref)) gt 0
+  let op_good = 1
 end
 if op_good eq 0
   echo "error: the closed-loop operating point did not converge"
+  quit 1
+end
+if not (v(vref) ge 1.15 and v(vref) le 1.3)
+  echo "error: the operating point is off, vref at $&v(vref) V"
   quit 1
 end
 echo "vref_op_v = $&v(vref)"
@@ -44,5 +47,9 @@ let rejection = -db(v(vref))
 meas ac psrr_db find rejection at=10k
 meas ac psrr_1k_db find rejection at=1k
 meas ac psrr_100k_db find rejection at=100k
+* benches/retry.tcl passes on only the lines 'name = value'
+echo "psrr_db = $&psrr_db"
+echo "psrr_1k_db = $&psrr_1k_db"
+echo "psrr_100k_db = $&psrr_100k_db"
 .endc
 .end

@@ -1,10 +1,17 @@
 #!/usr/bin/env tclsh
 # usage: tclsh benches/retry.tcl DECK STEP ?STEP ...?
+#        tclsh benches/retry.tcl -seed STOP DECK STEP ?STEP ...?
 #
 # the kit's npn13g2 can stall ngspice ('timestep too small') at one step limit of a transient
 # and not at another. this runs DECK with each limit in turn, set through its line
 # 'set max_step = ...', until one run ends without an error, and prints that run's figures.
 # any other error, or a stall at every limit, fails the run
+#
+# with -seed, the deck runs once as it is. when its operating point fails, which the whole
+# circuit's does at some corners from ngspice's own start (the arrays' dummies sit at zero
+# bias), the limits belong to a seeding transient: the deck's circuit runs from rest (uic) to
+# STOP, its sources following their transient functions; its node voltages are written as
+# nodesets, and the deck runs once more with them. it prints op_seeded (0 or 1)
 
 proc read_text {path} {
     set file [open $path]
@@ -19,27 +26,60 @@ proc write_text {path text} {
     close $file
 }
 
-# the deck's own include of the top is replaced by signoff's header and cells and the top
-proc compose {deck header netlist top step} {
+# the deck's own include of the top is replaced by signoff's header and cells and the top,
+# followed by the lines in extra
+proc compose {deck header netlist top step {extra {}}} {
     set text [read_text $deck]
     set include ".include circuits/dryref.sp"
     if {[string first $include $text] < 0} {
         error "$deck does not include circuits/dryref.sp"
     }
-    if {![regexp -line {^set max_step = \S+$} $text]} {
+    if {$step ne "" && ![regexp -line {^set max_step = \S+$} $text]} {
         error "$deck has no line 'set max_step = ...'"
     }
     set files {}
     foreach path [list $header $netlist $top] {
         lappend files ".include \"$path\""
     }
-    set text [string map [list $include [join $files \n]] $text]
-    regsub -line {^set max_step = \S+$} $text "set max_step = $step" text
+    set text [string map [list $include [join [concat $files $extra] \n]] $text]
+    if {$step ne ""} {
+        regsub -line {^set max_step = \S+$} $text "set max_step = $step" text
+    }
     return $text
+}
+
+# the seeding run: a transient from rest (uic, so that no operating point is sought at the
+# sources' dc values), in a control block ahead of the deck's own, which it ends
+proc seed_block {stop step} {
+    return [join [list .control "tran 20n $stop 0 $step uic" "wrnodev seed.ic" "quit 0" .endc] \n]
+}
+
+# wrnodev's '.ic v(node) = value' lines as nodesets; any other line but a comment is refused
+proc nodesets {path} {
+    set lines {}
+    foreach line [split [read_text $path] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {![regexp {^\.ic v\(([^()\s]+)\) = ([-+]?[0-9.]+([eE][-+]?[0-9]+)?)$} $line -> node value]} {
+            error "unexpected line in $path: $line"
+        }
+        lappend lines ".nodeset v($node)=$value"
+    }
+    if {[llength $lines] == 0} {
+        error "no node voltage in $path"
+    }
+    return [join $lines \n]
 }
 
 proc stalled {log} {
     return [regexp -nocase {timestep too small} $log]
+}
+
+# ngspice's own message, or the deck's
+proc operating_point_failed {log} {
+    return [regexp -nocase {operating point could not be simulated|operating point did not converge} $log]
 }
 
 proc failed {log} {
@@ -56,10 +96,42 @@ proc figures {log} {
     return $lines
 }
 
+# runs one composed deck in folder; returns the exit status and the log
+proc run_deck {folder name text} {
+    set path [file join $folder $name.sp]
+    set logfile [file join $folder $name.log]
+    write_text $path $text
+    set here [pwd]
+    cd $folder
+    set status [catch {exec stdbuf -oL ngspice -b [file tail $path] > $logfile 2>@1} message]
+    cd $here
+    if {![file exists $logfile]} {
+        error "ngspice did not run: $message"
+    }
+    return [list $status [read_text $logfile] $logfile]
+}
+
+proc print_figures {log logfile used} {
+    set lines [figures $log]
+    if {[llength $lines] == 0} {
+        error "no figure in $logfile"
+    }
+    puts $used
+    puts [join $lines \n]
+}
+
 proc main {arguments} {
     global env
+    set seed ""
+    if {[lindex $arguments 0] eq "-seed"} {
+        set seed [lindex $arguments 1]
+        set arguments [lrange $arguments 2 end]
+        if {![regexp {^[0-9.]+[munp]?$} $seed]} {
+            error "-seed needs a stop time, not '$seed'"
+        }
+    }
     if {[llength $arguments] < 2} {
-        error "usage: retry.tcl DECK STEP ?STEP ...?"
+        error "usage: retry.tcl ?-seed STOP? DECK STEP ?STEP ...?"
     }
     set root [file normalize [file join [file dirname [info script]] ..]]
     set deck [file normalize [lindex $arguments 0]]
@@ -79,20 +151,31 @@ proc main {arguments} {
     set folder [file normalize $env(SIGNOFF_DIR)]
     file mkdir $folder
 
+    # with -seed, the deck runs first from ngspice's own start; only a failed operating point
+    # sends it to the seed
+    if {$seed ne ""} {
+        lassign [run_deck $folder plain [compose $deck $header $netlist $top ""]] status log logfile
+        if {[operating_point_failed $log]} {
+            puts stderr "retry: the operating point failed from ngspice's own start, see $logfile"
+        } elseif {$status || [failed $log]} {
+            error "ngspice failed, see $logfile"
+        } else {
+            print_figures $log $logfile "op_seeded = 0"
+            return
+        }
+    }
+
     set attempt 0
     foreach step [lrange $arguments 1 end] {
         incr attempt
-        set path [file join $folder attempt$attempt.sp]
-        set logfile [file join $folder attempt$attempt.log]
-        write_text $path [compose $deck $header $netlist $top $step]
-        set here [pwd]
-        cd $folder
-        set status [catch {exec stdbuf -oL ngspice -b [file tail $path] > $logfile 2>@1} message]
-        cd $here
-        if {![file exists $logfile]} {
-            error "ngspice did not run: $message"
+        if {$seed eq ""} {
+            set text [compose $deck $header $netlist $top $step]
+            lassign [run_deck $folder attempt$attempt $text] status log logfile
+        } else {
+            file delete [file join $folder seed.ic]
+            set text [compose $deck $header $netlist $top "" [list [seed_block $seed $step]]]
+            lassign [run_deck $folder seed$attempt $text] status log logfile
         }
-        set log [read_text $logfile]
         if {[stalled $log]} {
             puts stderr "retry: attempt $attempt stalled with a step limit of $step, see $logfile"
             continue
@@ -100,18 +183,28 @@ proc main {arguments} {
         if {$status || [failed $log]} {
             error "ngspice failed with a step limit of $step, see $logfile"
         }
-        set lines [figures $log]
-        if {[llength $lines] == 0} {
-            error "no figure in $logfile"
+        set used [string map {n e-9} $step]
+        if {$seed eq ""} {
+            print_figures $log $logfile "max_step_used = $used"
+            return
         }
-        puts "max_step_used = [string map {n e-9} $step]"
-        puts [join $lines \n]
+        set seeds [file join $folder seed.nodeset]
+        write_text $seeds "[nodesets [file join $folder seed.ic]]\n"
+        set text [compose $deck $header $netlist $top "" [list ".include \"$seeds\""]]
+        lassign [run_deck $folder seeded $text] status log logfile
+        if {$status || [stalled $log] || [failed $log]} {
+            error "the seeded run failed, see $logfile"
+        }
+        print_figures $log $logfile "op_seeded = 1\nseed_step_used = $used"
         return
     }
     error "every step limit stalled ([lrange $arguments 1 end])"
 }
 
-if {[catch {main $argv} message]} {
-    puts stderr "retry: $message"
-    exit 1
+# sourced by its tests, it only defines the procedures
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {main $argv} message]} {
+        puts stderr "retry: $message"
+        exit 1
+    }
 }

@@ -29,8 +29,11 @@ xcload vref 0 cap_cmim w=57.7u l=57.7u
 * show that it had settled
 .control
 save v(xdut.xbody.inp) v(xdut.xbody.inn) v(vref)
-* a 0.2 us step limit stalled ngspice at a trim edge at -40 c
-tran 20n 385u 0 50n uic
+* a 0.2 us step limit stalled ngspice at a trim edge at -40 c, and 50 and 35 ns stalled in the
+* bias block's xq3 during the ramp at ss, -40 c and 3.6 v, where 20 ns ran through; the bench
+* runs through benches/retry.tcl, which sets max_step from its list
+set max_step = 50n
+tran 20n 385u 0 $max_step uic
 let diff = v(xdut.xbody.inp) - v(xdut.xbody.inn)
 * each reading overwrites a sentinel; a reading that fails (a run cut short) leaves it, and
 * the run stops below

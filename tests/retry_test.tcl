@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# tests of benches/retry.tcl on a stand-in deck whose stall is a printed message
+# tests of benches/retry.tcl on stand-in decks: a stall is a printed message, and the seeded
+# operating point is told from a cold start by a bistable node
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set work [file join $root build test-retry]
@@ -98,6 +99,98 @@ refused no_set_line [run_case no_set_line {} {10n} 1 {"set max_step = 10n" "set 
 refused no_include [run_case no_include {} {10n} 1 {".include circuits/dryref.sp" ""}]
 refused no_steps [run_case no_steps {} {}]
 refused no_figures [run_case no_figures {} {10n} 1 {"echo \"used_s" "echo \"used s" "echo \"level_v" "echo \"level v"}]
+
+# with -seed: the operating point starts from the seeding transient's node voltages
+set seed_deck [read_text [file join $root tests cases retry_seed_deck.sp]]
+
+# a stand-in for ngspice that stalls a seeding run at a 10 ns limit and passes the rest on
+set real_ngspice [auto_execok ngspice]
+if {$real_ngspice eq ""} {
+    error "ngspice is not on the path"
+}
+set fake [file join $work fake]
+file mkdir $fake
+write_text [file join $fake ngspice] "#!/bin/sh
+# stand-in for ngspice: a seeding run with a 10 ns limit prints a stall
+if grep -q '^wrnodev' \"\$2\" && grep -q '^tran 20n .* 0 10n uic\$' \"\$2\"; then
+  echo 'doAnalyses: TRAN:  Timestep too small; time = 5e-08'
+  exit 0
+fi
+exec $real_ngspice \"\$@\"
+"
+file attributes [file join $fake ngspice] -permissions 0755
+
+proc run_seed {name arguments {quit {}} {stall 0} {nodeset {}}} {
+    global work seed_deck root env fake
+    set dir [file join $work $name]
+    file mkdir $dir
+    write_text [file join $dir deck.sp] [string map [list QUIT $quit NODESET $nodeset] $seed_deck]
+    set env(SIGNOFF_HEADER) [file join $work header.spice]
+    set env(SIGNOFF_NETLIST) [file join $work cells.spice]
+    set env(SIGNOFF_DIR) $dir
+    set path $env(PATH)
+    if {$stall} {
+        set env(PATH) "$fake:$path"
+    }
+    set arguments [string map [list DECK [file join $dir deck.sp]] $arguments]
+    set status [catch {exec tclsh [file join $root benches retry.tcl] {*}$arguments 2> [file join $dir stderr.txt]} output]
+    set env(PATH) $path
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^([a-z_0-9]+) = (\S+)$} $line -> key value]} {
+            dict set figures $key $value
+        }
+    }
+    return [list $status $figures]
+}
+
+# the stand-in's operating point fails from ngspice's own start (x at -1 V) and reads +1 V from
+# the seed; with its own nodeset it needs no seed
+expect seeded_state [run_seed seeded_state {-seed 100n DECK 10n 7n}] level_v 1
+expect seeded_flag [run_seed seeded_flag {-seed 100n DECK 10n 7n}] op_seeded 1
+expect plain_state [run_seed plain_state {-seed 100n DECK 10n 7n} {} 0 {.nodeset v(x)=0.9}] level_v 1
+expect plain_flag [run_seed plain_flag {-seed 100n DECK 10n 7n} {} 0 {.nodeset v(x)=0.9}] op_seeded 0
+refused cold_state [run_seed cold_state {DECK 10n 7n}]
+expect seed_step [run_seed seed_step {-seed 100n DECK 10n 7n}] seed_step_used 1e-8
+expect seed_second [run_seed seed_second {-seed 100n DECK 10n 7n} {} 1] seed_step_used 7e-9
+expect seed_second_state [run_seed seed_second_state {-seed 100n DECK 10n 7n} {} 1] level_v 1
+expect seed_other_order [run_seed seed_other_order {-seed 100n DECK 7n 10n} {} 1] seed_step_used 7e-9
+
+# a seed that stalls at every limit, a seeded run that fails, another failure of the first run,
+# and a bad stop time must fail
+refused seed_every_stall [run_seed seed_every_stall {-seed 100n DECK 10n} {} 1]
+refused seeded_quits [run_seed seeded_quits {-seed 100n DECK 10n} {quit 1}]
+refused plain_error [run_seed plain_error {-seed 100n DECK 10n} {echo "Error: no such vector"} 0 {.nodeset v(x)=0.9}]
+refused seed_no_stop [run_seed seed_no_stop {-seed DECK 10n}]
+refused seed_bad_stop [run_seed seed_bad_stop {-seed 1x DECK 10n}]
+
+# the seed file: wrnodev's lines as nodesets; a garbled or empty file must fail
+namespace eval runner {
+    source [file join $::root benches retry.tcl]
+}
+proc nodeset_case {name text expected} {
+    global work passed failed
+    set path [file join $work $name.ic]
+    write_text $path $text
+    set status [catch {runner::nodesets $path} result]
+    if {$expected eq "error"} {
+        if {$status} {
+            incr passed
+        } else {
+            puts "FAIL $name: read as '$result'"
+            incr failed
+        }
+    } elseif {$status || $result ne $expected} {
+        puts "FAIL $name: '$result', expected '$expected'"
+        incr failed
+    } else {
+        incr passed
+    }
+}
+nodeset_case nodeset_lines "* Intermediate Transient Solution\n.ic v(x) = 1\n.ic v(xb.y) = -2.5e-03\n" ".nodeset v(x)=1\n.nodeset v(xb.y)=-2.5e-03"
+nodeset_case nodeset_garbled "* header\n.ic v(x) = 1\n.ic v(y) = nan\n" error
+nodeset_case nodeset_other_line "* header\n.ic v(x) = 1\nv(y) 2\n" error
+nodeset_case nodeset_empty "* Intermediate Transient Solution\n" error
 
 puts "retry: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -55,7 +55,7 @@ The drawn blocks, each judged alone by its own configuration (`signoff run signo
 | dryref_rptat | 24 + 16 equal rppd units interleaved, a dummy at each end | 2587 um2 | clean, match | no N+ area |
 | dryref_inpair | 2 x 6 fingers in ABBA order, a dummy at each end | 272 um2 | clean, match | 5.4 um |
 
-The loop bench's operating point uses a gmin of 1e-10, which lifts vref there by 15 to 24 mV (doc/notes/core.md). The calibration accuracy of the real-number model (cal_error), the model itself, the logic bench and the flow are not built yet, and the runs at the crossings stopped on numerical failures at the cold corners (doc/notes/crossings.md); signoff/pending lists them with every other open item.
+The calibration accuracy of the real-number model (cal_error), the model itself, the logic bench and the flow are not built yet; signoff/pending lists them with every other open item. The runs at the crossings of the specification's ranges are in doc/notes/crossings.md.
 
 ## Commands
 
@@ -78,7 +78,7 @@ Other targets, kept out of CI:
 | `make layout-png` | the pictures in doc/img/ |
 | `make cal-mismatch` | the whole-circuit calibration on three mismatch samples at tt |
 | `make mismatch-qpair` | the npn arrays alone in an ideal loop, 30 mismatch samples |
-| `make crossings` | each block's shortest bench, cal and psrr at the crossings of the specification's ranges (crossings/dryref_crossings.toml) |
+| `make crossings` | each block's shortest bench, then psrr, trim, loadstep, loop and cal at the crossings of the specification's ranges (crossings/dryref_crossings.toml), CROSSING_JOBS (6) side by side; results in doc/notes/crossings.md |
 
 ## Tools
 
@@ -102,5 +102,5 @@ The analog top `dryref` (circuits/dryref.sp) carries the logic interface (cal, t
 
 - Q2's array units run near 4 nA with VBE near 0.5 V, below the 0.65 V that the kit states as the model's range. The design relies on the model's ideal exponential there.
 - Noise is not simulated yet.
-- The whole circuit's operating point does not always converge in ngspice (612 npn13G2, most of them at zero bias while calibrating). The loop bench uses a gmin of 1e-10, psrr and tc try a few values in turn, and the calibration-state searches run as transients from rest (doc/notes/core.md).
-- The kit's npn13G2 can stall a transient ('timestep too small') at one step limit and not at another. The tc and calmodel benches run through benches/retry.tcl, which runs the deck again with the next limit of a list when it stalls and prints the figures of the first complete run.
+- The whole circuit's operating point does not always converge in ngspice (612 npn13G2, most of them at zero bias while calibrating). The loop and psrr benches run through benches/retry.tcl -seed, which runs the deck again from the nodesets of a transient from rest when the operating point fails from ngspice's own start; tc tries a few gmin values in turn, and the calibration-state searches run as transients from rest (doc/notes/core.md).
+- The kit's npn13G2 can stall a transient ('timestep too small') at one step limit and not at another. The tc, trim and calmodel benches run through benches/retry.tcl, which runs the deck again with the next limit of a list when it stalls and prints the figures of the first complete run.

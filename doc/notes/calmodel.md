@@ -18,7 +18,7 @@ The bench does not print cal_error_mv, which belongs to the real-number model (s
 
 ### Step limit
 
-The kit's npn13G2 can stall ngspice ('timestep too small') in the bias block's xq3 at one step limit and not at another, and signoff voids a run whose log holds such a stall even when a later analysis in the same deck runs through. benches/retry.tcl therefore runs the deck from the command of the bench: it replaces the deck's include of the top with signoff's header, cells and circuits/dryref.sp, sets the deck's `set max_step` line to each limit of its list in turn (50, 20 and 35 ns here), and prints the figures of the first run that ends without a stall. It prints the limit it used as max_step_used. Any other ngspice error, a run with no figure, or a stall at every limit fails it. The tc bench runs the same way (10, 7 and 13 ns). tests/retry_test.tcl checks the runner on a stand-in deck that prints a stall message at chosen limits.
+The kit's npn13G2 can stall ngspice ('timestep too small') in the bias block's xq3 at one step limit and not at another, and signoff voids a run whose log holds such a stall even when a later analysis in the same deck runs through. benches/retry.tcl therefore runs the deck from the command of the bench: it replaces the deck's include of the top with signoff's header, cells and circuits/dryref.sp, sets the deck's `set max_step` line to each limit of its list in turn (50, 20 and 35 ns here), and prints the figures of the first run that ends without a stall. It prints the limit it used as max_step_used. Any other ngspice error, a run with no figure, or a stall at every limit fails it. The tc bench runs the same way (10, 7 and 13 ns), and so does trim (50, 20 and 35 ns), whose 10 us ramp stalled in xq3 at slow_cold_high at 50 and 35 ns and ran through at 20 ns. With -seed, the runner serves the operating-point benches loop and psrr (doc/notes/core.md). tests/retry_test.tcl checks the runner on a stand-in deck that prints a stall message at chosen limits, and the seed on a bistable stand-in whose operating point reads one state from ngspice's own start and the other from the seed.
 
 ## Rows
 

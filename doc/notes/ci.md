@@ -1,5 +1,9 @@
 # CI run time
 
+## Seeded operating points, trim through the runner
+
+calmodel's 30 samples remain most of CI's CPU time. One attempt to cut it: the runner's first step limit raised from 50 to 100 ns (`signoff sim signoff/dryref.toml calmodel --corner tt --samples 7`, eight runs side by side). The seven samples took 9 to 10 minutes each, no less than at 50 ns, so ngspice's own step control and not the limit sets the cost; their codes were those of the 50 ns runs, and the limit list went back to 50, 20 and 35 ns. CI is not near 30 minutes; shortening the two walks of the calmodel transient is the next way, and has not been tried.
+
 ## Start-up leak, calmodel on transistors (commit a915e02)
 
 A check run of `.ci/run` on a clean clone of commit a915e02 with an empty HOME ended with exit 0 after 4552 s: SIGNOFF OPEN for dryref (only the pending rows failed) and SIGNOFF PASS for dryref_qpair, dryref_rptat and dryref_inpair. The spec check took 3709 s and the fault run 773 s (the DAC fault caught by tc_code). The clone had no ../shared, so its lock check was not applicable there. Wall time of each run, from the files in its folder:
