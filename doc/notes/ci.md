@@ -2,7 +2,7 @@
 
 ## Seeded operating points, trim through the runner
 
-calmodel's 30 samples remain most of CI's CPU time. One attempt to cut it: the runner's first step limit raised from 50 to 100 ns (`signoff sim signoff/dryref.toml calmodel --corner tt --samples 7`, eight runs side by side). The seven samples took 9 to 10 minutes each, no less than at 50 ns, so ngspice's own step control and not the limit sets the cost; their codes were those of the 50 ns runs, and the limit list went back to 50, 20 and 35 ns. CI is not near 30 minutes; shortening the two walks of the calmodel transient is the next way, and has not been tried.
+calmodel's 30 samples remain most of CI's CPU time. One attempt to cut it: the runner's first step limit raised from 50 to 100 ns (`signoff sim signoff/dryref.toml calmodel --corner tt --samples 7`, eight runs side by side). The seven samples took 9 to 10 minutes each, no less than at 50 ns, so ngspice's own step control and not the limit sets the cost; samples 2 and 3 found codes 16 and 17, as at 50 ns, and the limit list went back to 50, 20 and 35 ns. CI is not near 30 minutes; shortening the two walks of the calmodel transient is the next way, and has not been tried.
 
 ## Start-up leak, calmodel on transistors (commit a915e02)
 
