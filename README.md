@@ -17,7 +17,7 @@ DRYREF is a 1.22 V bandgap reference for an IHP SG13G2 sub-GHz transceiver. It r
 
 ## Results
 
-The core's three matched blocks are drawn (layout/, Magic Tcl) and every bench of the whole circuit simulates their capacitance extraction: dryref_qpair, dryref_rptat and dryref_inpair are extracted, and the other blocks are schematics with junction areas computed by the kit and estimated wire loads. signoff's table calls every row 'met on the schematic', because the other blocks are schematics; the deck of each run holds the three drawn blocks as extracted netlists with their wiring capacitance. The figures below come from the `signoff run signoff/dryref.toml` of a `.ci/run` check on a clean clone of commit a915e02 (doc/notes/ci.md); `signoff sim` runs of each bench in the table, one bench and corner at a time, gave the same figures.
+The core's three matched blocks are drawn (layout/, Magic Tcl) and every bench of the whole circuit simulates their capacitance extraction: dryref_qpair, dryref_rptat and dryref_inpair are extracted, and the other blocks are schematics with junction areas computed by the kit and estimated wire loads. signoff's table calls every row 'met on the schematic', because the other blocks are schematics; the deck of each run holds the three drawn blocks as extracted netlists with their wiring capacitance. The figures below come from the `signoff run signoff/dryref.toml` of a `.ci/run` check on a clean clone of commit 4d29829 (doc/notes/ci.md); `signoff sim` runs of each bench in the table, one bench and corner at a time, gave the same figures.
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
@@ -35,10 +35,10 @@ The core's three matched blocks are drawn (layout/, Magic Tcl) and every bench o
 | largest npn13G2 VCE, 3.6 V | 1.5 V | 1.353 V | 1.372 V | 1.336 V | tc |
 | code of the calibration-state search at 27 C | 12 to 19 (own) | 16 | 16 | 16 | tc |
 | PSRR at 10 kHz | 45 dB | 49.0 dB | 47.8 dB | 49.8 dB | psrr |
-| phase margin, worst 0 dB crossing | 50 deg | 99.4 deg | 101.8 deg | 97.0 deg | loop |
-| gain margin, worst -180 deg crossing | 10 dB (own) | 16.6 dB | 16.4 dB | 16.5 dB | loop |
+| phase margin, worst 0 dB crossing | 50 deg | 100.3 deg | 102.8 deg | 97.8 deg | loop |
+| gain margin, worst -180 deg crossing | 10 dB (own) | 16.6 dB | 16.4 dB | 16.6 dB | loop |
 | 0 dB crossings | exactly 1 (own) | 1 | 1 | 1 | loop |
-| unity-gain frequency | | 0.84 MHz | 0.66 MHz | 1.04 MHz | loop |
+| unity-gain frequency | | 0.83 MHz | 0.65 MHz | 1.03 MHz | loop |
 | 2 uA load step on vref: opposite peak over first excursion | 0.3 (own) | 0.059 | 0.052 | 0.068 | loadstep |
 | 2 uA load step: peak deviation, time to stay within 0.1 mV | | 3.13 mV, 0.47 us | 3.31 mV, 0.55 us | 3.01 mV, 0.42 us | loadstep |
 | trim span and largest step | 12 mV, 0.8 mV (tt) | 12.04 mV, 0.794 mV | | | trim |

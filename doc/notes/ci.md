@@ -1,8 +1,22 @@
 # CI run time
 
-## Seeded operating points, trim through the runner
+## Seeded operating points, trim through the runner (commit 4d29829)
 
-calmodel's 30 samples remain most of CI's CPU time. One attempt to cut it: the runner's first step limit raised from 50 to 100 ns (`signoff sim signoff/dryref.toml calmodel --corner tt --samples 7`, eight runs side by side). The seven samples took 9 to 10 minutes each, no less than at 50 ns, so ngspice's own step control and not the limit sets the cost; samples 2 and 3 found codes 16 and 17, as at 50 ns, and the limit list went back to 50, 20 and 35 ns. CI is not near 30 minutes; shortening the two walks of the calmodel transient is the next way, and has not been tried.
+A check run of `.ci/run` on a clean clone of commit 4d29829 with an empty HOME ended with exit 0 after 88 minutes (`make test` 5292 s, 544 CPU minutes). SIGNOFF OPEN for dryref: the spec check passed 33 of 40 items in 4323 s, and only the pending rows failed; the fault run took 900 s, and the DAC fault was caught (tc_code read 31 at every corner; at slow_cold the patched tc stalled once at 10 ns and ran at 7 ns). SIGNOFF PASS for dryref_qpair, dryref_rptat and dryref_inpair. The clone had no ../shared, so its lock check was not applicable there. The project tests passed: logic 1795 checks, 78 measurement cases, 31 runner cases, 53 rule-measure cases. The loop bench's operating point converged from the seed at slow_cold (second step limit, 50 ns) and from ngspice's own start at tt and fast_hot; psrr's converged from ngspice's own start at all three. Wall time of each run, from the files in its folder:
+
+| bench | runs | time a run |
+|---|---|---|
+| startup | 3 | 961 to 1366 s |
+| tc | 6 | 445 to 1441 s |
+| calmodel (three of 30 samples stalled once at 50 ns and ran at 20 ns) | 30 | 530 to 796 s |
+| cal | 3 | 523 to 720 s |
+| trim (through the runner, first limit everywhere) | 3 | 276 to 305 s |
+| loadstep | 3 | 212 to 247 s |
+| loop (215 s at slow_cold, with the seed) | 3 | 67 to 215 s |
+| latch (now at a 1 ns step limit) | 3 | 107 to 112 s |
+| psrr and the other block benches | 3 each | under 85 s |
+
+calmodel's 30 samples remain most of CI's CPU time. One attempt to cut it: the runner's first step limit raised from 50 to 100 ns (`signoff sim signoff/dryref.toml calmodel --corner tt --samples 7`, eight runs side by side). The seven samples took 9 to 10 minutes each, no less than at 50 ns, so ngspice's own step control and not the limit sets the cost; samples 2 and 3 found codes 16 and 17, as at 50 ns, and the limit list went back to 50, 20 and 35 ns. CI is not near 30 minutes (88 minutes in the run above); shortening the two walks of the calmodel transient is the next way, and has not been tried.
 
 ## Start-up leak, calmodel on transistors (commit a915e02)
 
