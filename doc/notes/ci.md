@@ -16,7 +16,7 @@ A check run of `.ci/run` on a clean clone of commit 4d29829 with an empty HOME e
 | latch (now at a 1 ns step limit) | 3 | 107 to 112 s |
 | psrr and the other block benches | 3 each | under 85 s |
 
-calmodel's 30 samples remain most of CI's CPU time. One attempt to cut it: the runner's first step limit raised from 50 to 100 ns (`signoff sim signoff/dryref.toml calmodel --corner tt --samples 7`, eight runs side by side). The seven samples took 9 to 10 minutes each, no less than at 50 ns, so ngspice's own step control and not the limit sets the cost; samples 2 and 3 found codes 16 and 17, as at 50 ns, and the limit list went back to 50, 20 and 35 ns. CI is not near 30 minutes (88 minutes in the run above); shortening the two walks of the calmodel transient is the next way, and has not been tried.
+calmodel's 30 samples remain most of CI's CPU time. One attempt to cut it: the runner's first step limit raised from 50 to 100 ns (`signoff sim signoff/dryref.toml calmodel --corner tt --samples 7`, eight runs side by side). The seven samples took 9 to 10 minutes each, no less than at 50 ns, so ngspice's own step control and not the limit sets the cost; samples 2 and 3 found codes 16 and 17, as at 50 ns, and the limit list went back to 50, 20 and 35 ns. A second attempt, run after the check run above and not kept in the bench: the closed-loop walk at 5 us a code from 230 us (390 us of transient instead of 516 us). In seven samples and the sample without mismatch at tt, the bench refused every run: the amplifier input still moved by 0.017 to 0.032 mV between 1.9 and 4.9 us into a code, against the 0.005 mV the bench allows, where 8 us codes gave 0.00003 to 0.00024 mV between 4.9 and 7.9 us in the same seven samples of the check run. The walk stays at 8 us a code. CI is not near 30 minutes (88 minutes in the check run above); calmodel's cost is set by its transient's length and ngspice's own steps, and a cheaper form of its closed-loop search is still to be found.
 
 ## Start-up leak, calmodel on transistors (commit a915e02)
 
