@@ -27,6 +27,7 @@ vclk clks 0 0
 rclk clks clk 1k
 xbody avdd dvdd 0 vref vdrive clk cal trim4 trim3 trim2 trim1 trim0 cmp ready dryref_body
 xcload vref 0 cap_cmim w=57.7u l=57.7u
+* in a seeded run this line comes after the seed's nodesets, so vref starts at 1.22 V there too
 .nodeset v(vref)=1.22
 
 * probe: voltage injection in vz, current injection in iz
@@ -34,8 +35,9 @@ vz vref vdrive dc 0 ac {vzac}
 iz 0 vdrive dc 0 ac {izac}
 
 .control
-* the operating point is taken at a gmin of 1e-14: at the default 1e-12, psrr's was still
-* stepping gmin after 25 minutes at fast_mos_slow_passives, and 1e-14 converged there at once.
+* the operating point is taken at a gmin of 1e-14: at the default 1e-12 and without the nodeset
+* on vref, psrr's was still stepping gmin after 25 minutes at fast_mos_slow_passives, and with
+* both it converged there within a minute.
 * where it fails from ngspice's own start, as it did at -40 c at random for every gmin from
 * 1e-14 to 1e-10, benches/retry.tcl -seed runs the deck again from the nodesets of a
 * transient from rest

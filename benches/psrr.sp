@@ -21,6 +21,7 @@ vt0 trim0 0 0
 vclk clk 0 0
 xdut avdd dvdd 0 vref clk cal trim4 trim3 trim2 trim1 trim0 cmp ready dryref
 xcload vref 0 cap_cmim w=57.7u l=57.7u
+* in a seeded run this line comes after the seed's nodesets, so vref starts at 1.22 V there too
 .nodeset v(vref)=1.22
 
 .control

@@ -2,7 +2,7 @@
 
 ## Seeded operating points, trim through the runner (commit 4d29829)
 
-A check run of `.ci/run` on a clean clone of commit 4d29829 with an empty HOME ended with exit 0 after 88 minutes (`make test` 5292 s, 544 CPU minutes). SIGNOFF OPEN for dryref: the spec check passed 33 of 40 items in 4323 s, and only the pending rows failed; the fault run took 900 s, and the DAC fault was caught (tc_code read 31 at every corner; at slow_cold the patched tc stalled once at 10 ns and ran at 7 ns). SIGNOFF PASS for dryref_qpair, dryref_rptat and dryref_inpair. The clone had no ../shared, so its lock check was not applicable there. The project tests passed: logic 1795 checks, 78 measurement cases, 31 runner cases, 53 rule-measure cases. The loop bench's operating point converged from the seed at slow_cold (second step limit, 50 ns) and from ngspice's own start at tt and fast_hot; psrr's converged from ngspice's own start at all three. Wall time of each run, from the files in its folder:
+A check run of `.ci/run` on a clean clone of commit 4d29829 with an empty HOME ended with exit 0 after 88 minutes (`make test` 5292 s; 544 CPU minutes for the whole run). SIGNOFF OPEN for dryref: the spec check passed 33 of 40 items in 4323 s, and only the pending rows failed; the fault run took 900 s, and the DAC fault was caught (tc_code read 31 at every corner; at slow_cold the patched tc stalled once at 10 ns and ran at 7 ns). SIGNOFF PASS for dryref_qpair, dryref_rptat and dryref_inpair. The clone had no ../shared, so its lock check was not applicable there. The project tests passed: logic 1795 checks, 78 measurement cases, 31 runner cases, 53 rule-measure cases. The loop bench's operating point converged from the seed at slow_cold (second step limit, 50 ns) and from ngspice's own start at tt and fast_hot; psrr's converged from ngspice's own start at all three. Wall time of each run, from the files in its folder:
 
 | bench | runs | time a run |
 |---|---|---|

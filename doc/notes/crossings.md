@@ -20,7 +20,7 @@ The runs below used the benches as committed with this table. cal, trim, loadste
 | cal: settled, supply current (40 uA at tt) | 104.5 us, 26.2 uA | 102.2 us, 46.1 uA | 102.6 us, 31.7 uA | 104.3 us, 37.9 uA |
 | cal: largest npn13G2 VCE (L3, 1.5 V) | 1.337 V | 1.361 V | 1.334 V | 1.368 V |
 
-Every row that applies at every corner was met at the four crossings: vref_corners, settle, psrr, phase_margin, and the own rows of cal, loop, loadstep and the block benches. Four figures miss a limit that the specification gives at the typical corner only; they are listed here and not held as rows:
+Every row of the benches run there that applies at every corner was met at the four crossings: vref_corners, settle, psrr, phase_margin, and the own rows of cal, loop, loadstep, bias, bias_kick, lsup and latch. startup, tc, bias_ramp, bias_temp and latch_ramp are not among the crossing benches, so their rows were not run there. Four figures miss a limit that the specification gives at the typical corner only; they are listed here and not held as rows:
 
 - trim span 11.84 mV at fast_mos_slow_passives, against 12 mV;
 - largest trim step 0.805 mV at slow_cold_high and 0.833 mV at slow_mos_fast_passives, against 0.8 mV; the latter is also over the own row's 0.824 mV, which holds the step over temperature at tt;
@@ -41,4 +41,4 @@ The loop and psrr runs at tt, slow_cold and fast_hot on the same benches gave: p
 
 ## Earlier runs
 
-The runs on commit a915e02, with the loop bench at gmin 1e-10, stopped on the failures above at the cold crossings; their other figures equal those of the table.
+The runs on commit a915e02, with the loop bench at gmin 1e-10, stopped on the failures above at the cold crossings. Their loop figures came from that gmin (97.4 and 99.7 degrees, 16.6 and 16.9 dB at fast_hot_low and fast_mos_slow_passives); their psrr, loadstep, trim and cal figures equal those of the table within the rounding shown there.
