@@ -1,7 +1,7 @@
 dryref temperature coefficient, trim frozen at the 27 C code
 .include circuits/dryref.sp
 .options method=gear reltol=1e-4 itl1=1000 itl4=200 chgtol=1e-16
-.param code=16 calon=1 walk=1 t0=40u tc=5u tr=10n
+.param code=16 calon=1 search=1 tr=10n
 
 * supplies: dc for the closed loop, a 20 us ramp for the transients, which start from rest and
 * keep their step under 10 ns: longer steps stalled ngspice in an npn13g2 during the ramp at -40 C
@@ -10,23 +10,25 @@ vdvdd dvdd 0 dc {dvdd} pwl(0 0 20u {dvdd})
 vcal cals 0 {dvdd*calon}
 rcal cals cal 1k
 
-* trim bits: with walk=1 they count from 0 to 31, one code every tc after t0, with 10 ns edges;
-* with walk=0 they hold code
-vt4p t4p 0 dc 0 pulse(0 {dvdd*walk} {t0+16*tc} {tr} {tr} {16*tc-tr} {32*tc})
-vt3p t3p 0 dc 0 pulse(0 {dvdd*walk} {t0+8*tc} {tr} {tr} {8*tc-tr} {16*tc})
-vt2p t2p 0 dc 0 pulse(0 {dvdd*walk} {t0+4*tc} {tr} {tr} {4*tc-tr} {8*tc})
-vt1p t1p 0 dc 0 pulse(0 {dvdd*walk} {t0+2*tc} {tr} {tr} {2*tc-tr} {4*tc})
-vt0p t0p 0 dc 0 pulse(0 {dvdd*walk} {t0+tc} {tr} {tr} {tc-tr} {2*tc})
-vt4 t4s t4p {dvdd*(1-walk)*floor(code/16)}
-vt3 t3s t3p {dvdd*(1-walk)*(floor(code/8) - 2*floor(code/16))}
-vt2 t2s t2p {dvdd*(1-walk)*(floor(code/4) - 2*floor(code/8))}
-vt1 t1s t1p {dvdd*(1-walk)*(floor(code/2) - 2*floor(code/4))}
-vt0 t0s t0p {dvdd*(1-walk)*(code - 2*floor(code/2))}
+* trim bits: with search=1 they start at 0 and the control block sets each trial code of the
+* search; with search=0 they hold code. 1k and 10 pF make each step of the sources an edge of
+* 10 ns time constant, which ngspice follows (in calmodel, a bare step stalled the bias block's
+* xq3)
+vt4 t4s 0 {dvdd*(1-search)*floor(code/16)}
+vt3 t3s 0 {dvdd*(1-search)*(floor(code/8) - 2*floor(code/16))}
+vt2 t2s 0 {dvdd*(1-search)*(floor(code/4) - 2*floor(code/8))}
+vt1 t1s 0 {dvdd*(1-search)*(floor(code/2) - 2*floor(code/4))}
+vt0 t0s 0 {dvdd*(1-search)*(code - 2*floor(code/2))}
 rt4 t4s trim4 1k
 rt3 t3s trim3 1k
 rt2 t2s trim2 1k
 rt1 t1s trim1 1k
 rt0 t0s trim0 1k
+ct4 trim4 0 10p
+ct3 trim3 0 10p
+ct2 trim2 0 10p
+ct1 trim1 0 10p
+ct0 trim0 0 10p
 vclk clk 0 0
 xdut avdd dvdd 0 vref clk cal trim4 trim3 trim2 trim1 trim0 cmp ready dryref
 xcload vref 0 cap_cmim w=57.7u l=57.7u
@@ -46,46 +48,76 @@ let vref_hot_v = 0
 let vref_cold_v = 0
 let op_good = 0
 
-* calibrating at 27 C, the comparator read at the end of every code in one transient; an
-* operating point in this state, with 612 npn13g2 at zero bias and the comparator near its
-* trip, often fails to converge, and a transient from rest never needs one
+* calibrating at 27 C: a successive approximation, msb first, as the logic makes it, in one
+* transient from rest; the run pauses at the end of each trial code, the comparator is read,
+* and the next code is set on the trim sources (10 us a code from 40 us, the logic's clock
+* period). an operating point in this state, with 612 npn13g2 at zero bias and the comparator
+* near its trip, often fails to converge, and a transient from rest never needs one
 * benches/retry.tcl sets the step limit, and runs the deck again with another when ngspice
 * stalls in the bias block's xq3 during the ramp
 option temp = 27
+compose pauses values 40e-6 50e-6 60e-6 70e-6 80e-6 90e-6
+let trial = 16
+let bit = 16
 set max_step = 10n
-tran 20n 200u 0 $max_step uic
-let t_end = time[length(time) - 1]
-if t_end lt 199.9e-6
-  echo "error: the calibration-state transient stopped at $&t_end s"
-  quit 1
-end
-let high = vector(32)*0 + 1e9
-let c = 0
-while c lt 32
-  let t_read = 40e-6 + (c + 1)*5e-6 - 0.1e-6
-  let out_here = 1e9
-  let avdd_here = 1e9
-  meas tran out_here find v(xdut.xbody.out) at=$&t_read
-  meas tran avdd_here find v(avdd) at=$&t_read
-  if out_here gt 1e8 or avdd_here gt 1e8
-    echo "error: the comparator was not read at code $&c"
+let t_stop = pauses[0]
+stop when time > $&t_stop
+tran 20n 90.1u 0 $max_step uic
+let p = 0
+while p lt 6
+  let t_pause = pauses[p]
+  let t_now = time[length(time) - 1]
+  if t_now lt t_pause
+    echo "error: the calibration-state transient stopped at $&t_now s"
     quit 1
   end
-  let high[c] = out_here gt avdd_here/2
-  let c = c + 1
-end
-let trip_changes = mean(abs(high[1,31] - high[0,30]))*31
-echo "trip_changes = $&trip_changes"
-
-* the successive approximation on the readings, msb first
-let bit = 16
-while bit ge 1
-  let trial = code + bit
-  if high[trial] gt 0.5
-    let code = trial
+  let t_read = t_pause - 0.1e-6
+  let dvdd_here = 1e9
+  meas tran dvdd_here find v(dvdd) at=$&t_read
+  if dvdd_here gt 1e8
+    echo "error: dvdd was not read at $&t_read s"
+    quit 1
   end
-  let bit = floor(bit/2)
+
+  * the bit stays while the comparator is high
+  if p ge 1
+    let out_here = 1e9
+    let avdd_here = 1e9
+    meas tran out_here find v(xdut.xbody.out) at=$&t_read
+    meas tran avdd_here find v(avdd) at=$&t_read
+    if out_here gt 1e8 or avdd_here gt 1e8
+      echo "error: the comparator was not read at code $&trial"
+      quit 1
+    end
+    if out_here gt avdd_here/2
+      let code = trial
+    end
+    let bit = floor(bit/2)
+    let trial = code + bit
+  end
+
+  * the next trial code on the trim sources, at dvdd's level
+  if p lt 5
+    let b4 = dvdd_here*floor(trial/16)
+    let b3 = dvdd_here*(floor(trial/8) - 2*floor(trial/16))
+    let b2 = dvdd_here*(floor(trial/4) - 2*floor(trial/8))
+    let b1 = dvdd_here*(floor(trial/2) - 2*floor(trial/4))
+    let b0 = dvdd_here*(trial - 2*floor(trial/2))
+    alter vt4 dc = $&b4
+    alter vt3 dc = $&b3
+    alter vt2 dc = $&b2
+    alter vt1 dc = $&b1
+    alter vt0 dc = $&b0
+    delete all
+    if p lt 4
+      let t_stop = pauses[p + 1]
+      stop when time > $&t_stop
+    end
+    resume
+  end
+  let p = p + 1
 end
+
 echo "code = $&code"
 let settled = time ge 30e-6
 let vce = vecmax(settled*(v(xdut.xbody.c1) - v(xdut.xbody.e1)))
@@ -98,7 +130,7 @@ let vce_max_v = higher(vce, vce_max_v)
 * the calibration state is read at 27 C only: operating points there at -40 and 85 C took
 * more than 30 minutes or failed at slow_cold with avdd at 3.6 V, and a transient from rest at
 * -40 C stalled in an npn13g2; the cal bench reads it at the corner temperatures
-alterparam walk = 0
+alterparam search = 0
 alterparam code = $&code
 
 * closed loop, frozen code, swept from the hot end, where the loop starts most easily; ngspice's

@@ -278,12 +278,10 @@ check tc_parabola $figures code 19 0
 check tc_parabola $figures tc_ppm [expr {(1.22 - (1.22 - 1e-6 * 65 * 65)) / $vref27 / 125 * 1e6}] 0.05
 check tc_parabola $figures vce_max_v 1.285 1e-6
 check tc_parabola $figures vbg_v 1.04 1e-6
-check tc_parabola $figures trip_changes 1 0
 set figures [run_case tc_low_code $tc_circuit {trip 6.4} $tc_control]
 check tc_low_code $figures code 6 0
 set figures [run_case tc_top_code $tc_circuit {trip 40} $tc_control]
 check tc_top_code $figures code 31 0
-check tc_top_code $figures trip_changes 0 0
 set swapped [string map {"bc1 c1 0 v = 1.2 + 1e-3*temper" "vc1 c1 0 1.25" "vc2 c2 0 1.25" "bc2 c2 0 v = 1.2 + 1e-3*temper"} $tc_circuit]
 set figures [run_case tc_c2_peak $swapped {} $tc_control]
 check tc_c2_peak $figures vce_max_v 1.285 1e-6
@@ -291,6 +289,10 @@ set figures [run_case tc_bias_peak $tc_circuit {bias_slope 0.0035} $tc_control]
 check tc_bias_peak $figures vce_max_v 1.2975 1e-6
 set broken [string map {"bref vref 0" "bref vnone 0"} $tc_circuit]
 expect_failure tc_missing_vref {run_case tc_missing_vref $broken {} $tc_control}
+set broken [string map {"vdvdd dvdd 0" "vdvdd other 0"} $tc_circuit]
+expect_failure tc_missing_dvdd {run_case tc_missing_dvdd $broken {} $tc_control}
+set short [string map {"tran 20n 90.1u" "tran 20n 72u"} $tc_control]
+expect_failure tc_run_short {run_case tc_run_short $tc_circuit {} $short}
 expect_failure tc_cold_fails {run_case tc_cold_fails $tc_circuit {broken 1} $tc_control}
 if {[regexp -line {^tc_ppm} [read_file [file join $work tc_cold_fails run.log]]]} {
     puts "FAIL tc_cold_fails: a run with failed analyses printed tc_ppm"
@@ -308,8 +310,6 @@ check calmodel_high_trip $figures null_code 11 0
 check calmodel_high_trip $figures code_difference 8 0
 check calmodel_high_trip $figures precal_error_mv 3.4 0.0005
 check calmodel_high_trip $figures cal_dc_error_mv 1.0 0.0005
-check calmodel_high_trip $figures trip_changes 1 0
-check calmodel_high_trip $figures null_changes 1 0
 set figures [run_case calmodel_low_trip $calmodel_circuit {trip 8.5 null 22.5} $calmodel_control]
 check calmodel_low_trip $figures cal_code 8 0
 check calmodel_low_trip $figures null_code 22 0
@@ -319,14 +319,14 @@ set figures [run_case calmodel_ends $calmodel_circuit {trip 40 null -1} $calmode
 check calmodel_ends $figures cal_code 31 0
 check calmodel_ends $figures null_code 0 0
 check calmodel_ends $figures cal_dc_error_mv -8.6 0.0005
-check calmodel_ends $figures trip_changes 0 0
-check calmodel_ends $figures null_changes 0 0
 expect_failure calmodel_unsettled {run_case calmodel_unsettled $calmodel_circuit {tau 3u} $calmodel_control}
 set broken [string map {"rlag ideal inn 1k" "rlag ideal other 1k" "clag inn 0" "clag other 0"} $calmodel_circuit]
 expect_failure calmodel_missing_inn {run_case calmodel_missing_inn $broken {} $calmodel_control}
 set broken [string map {"bout out 0" "bout other 0"} $calmodel_circuit]
 expect_failure calmodel_missing_out {run_case calmodel_missing_out $broken {} $calmodel_control}
-set short [string map {"tran 20n 516.1u" "tran 20n 480u"} $calmodel_control]
+set broken [string map {"vdvdd dvdd 0" "vdvdd other 0"} $calmodel_circuit]
+expect_failure calmodel_missing_dvdd {run_case calmodel_missing_dvdd $broken {} $calmodel_control}
+set short [string map {"tran 20n 198.1u" "tran 20n 175u"} $calmodel_control]
 expect_failure calmodel_run_short {run_case calmodel_run_short $calmodel_circuit {} $short}
 
 puts "measure: $passed passed, $failed failed"

@@ -3,20 +3,16 @@ tc measurement, known temperature curve
 * vref peaks at 20 C: 1.22 - 1e-6*(t - 20)^2, a box of 27.71 ppm/C; vce peaks at 85 C on c1, 1.285 V,
 * unless bias_slope lifts the bias block's xq2 group over it
 * broken=1 makes vref nan at -40 C, as a failed analysis leaves it
-.param code=16 calon=1 walk=1 t0=40u tc=5u tr=10n broken=0 bias_slope=0 trip=19.4
+.param code=16 calon=1 search=1 tr=10n broken=0 bias_slope=0 trip=19.4
 bbad bad 0 v = ln(1 - 2*broken*(temper < -30))
 rbad bad 0 1k
 vavdd avdd 0 3.3
-vt4p t4p 0 dc 0 pulse(0 {1.2*walk} {t0+16*tc} {tr} {tr} {16*tc-tr} {32*tc})
-vt3p t3p 0 dc 0 pulse(0 {1.2*walk} {t0+8*tc} {tr} {tr} {8*tc-tr} {16*tc})
-vt2p t2p 0 dc 0 pulse(0 {1.2*walk} {t0+4*tc} {tr} {tr} {4*tc-tr} {8*tc})
-vt1p t1p 0 dc 0 pulse(0 {1.2*walk} {t0+2*tc} {tr} {tr} {2*tc-tr} {4*tc})
-vt0p t0p 0 dc 0 pulse(0 {1.2*walk} {t0+tc} {tr} {tr} {tc-tr} {2*tc})
-vt4 trim4 t4p {1.2*(1-walk)*floor(code/16)}
-vt3 trim3 t3p {1.2*(1-walk)*(floor(code/8) - 2*floor(code/16))}
-vt2 trim2 t2p {1.2*(1-walk)*(floor(code/4) - 2*floor(code/8))}
-vt1 trim1 t1p {1.2*(1-walk)*(floor(code/2) - 2*floor(code/4))}
-vt0 trim0 t0p {1.2*(1-walk)*(code - 2*floor(code/2))}
+vdvdd dvdd 0 1.2
+vt4 trim4 0 {1.2*(1-search)*floor(code/16)}
+vt3 trim3 0 {1.2*(1-search)*(floor(code/8) - 2*floor(code/16))}
+vt2 trim2 0 {1.2*(1-search)*(floor(code/4) - 2*floor(code/8))}
+vt1 trim1 0 {1.2*(1-search)*(floor(code/2) - 2*floor(code/4))}
+vt0 trim0 0 {1.2*(1-search)*(code - 2*floor(code/2))}
 bref vref 0 v = 1.22 - 1e-6*(temper - 20)*(temper - 20) + 1e-30*v(bad)
 xdut trim4 trim3 trim2 trim1 trim0 probes
 .subckt probes trim4 trim3 trim2 trim1 trim0

@@ -105,7 +105,7 @@ Halving the tail halves gm1, so the trim unit was halved too (16 um long instead
 
 With 612 npn13g2 in the arrays, the operating points of the whole circuit failed far more often than with 324. ngspice's gmin and source stepping end in 'singular matrix' at the internal nodes of zero-biased units, and in a transient operating point that stops with 'timestep too small'. What was seen:
 
-- In the calibration state the core is off and every unit sits at zero bias. With the comparator near its trip, operating points failed at tt as well as at slow_cold, whatever gmin (1e-14 to 1e-11) and pivtol. The tc bench therefore takes the calibration-state code from one transient from rest, with the 32 codes stepped every 5 us, and applies the successive approximation to the comparator readings; it needs no operating point.
+- In the calibration state the core is off and every unit sits at zero bias. With the comparator near its trip, operating points failed at tt as well as at slow_cold, whatever gmin (1e-14 to 1e-11) and pivtol. The tc bench therefore takes the calibration-state code from one transient from rest; it needs no operating point. It first stepped the 32 codes every 5 us (200 us at a 10 ns step limit, 445 to 1441 s a run in CI) and applied the successive approximation to the readings; it now pauses the transient at the end of each of five trial codes, 10 us each as in the logic, reads the comparator and sets the next trial with `alter` (90 us; 192 to 303 s a run in `signoff sim signoff/dryref.toml tc`, eight runs side by side, with code 16 and the tc_ppm and vce figures of the README's check run at every corner; doc/notes/calmodel.md has the same change and its failures).
 - In the closed loop, which gmin converges changes with the corner and the code (slow_cold: 1e-14 and 1e-11 converged where 1e-13 and 1e-12 did not). Each operating-point bench then tried gmin of 1e-12, 1e-14, 1e-13 and 1e-11 in turn and used the first that converged, also for its ac analyses. gmin of 1e-11 moves vref by about 2 mV, so it comes last.
 - pivtol=1e-20 in every run let one slow_cold loop run converge that failed without it.
 - A failed attempt prints ngspice errors, and signoff voids a run that printed one, so a retry list helps only when its first value converges. After the start-up change of doc/notes/bias.md, the loop bench's operating point at slow_cold failed at every gmin from 1e-14 to 1e-11 and converged at 1e-10, and the loop bench used 1e-10 alone. That lifted vref at the operating point by 15 to 24 mV (1.2396 V at tt against 1.2206 V at the default gmin), through the nA currents of the array units, and at the crossings 1e-10 failed too (doc/notes/crossings.md).
