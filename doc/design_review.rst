@@ -146,7 +146,7 @@ Cases from the review of the first landed circuit
    * - L10
      - Large arrays make the transient benches too long for CI.
      - high
-     - 256 a side; the CPU time of each bench is recorded in doc/notes/ci.md. Start-up takes about 20 minutes a corner. calmodel and tc search by successive approximation in a paused transient instead of walking the 32 codes: about 3 minutes a calmodel sample (from about 10) and 3 to 5 minutes a tc run (from 7 to 24).
+     - 256 a side; the CPU time of each bench is recorded in doc/notes/ci.md. Start-up takes about 20 minutes a corner. calmodel and tc search by successive approximation in a paused transient instead of walking the 32 codes: about 3 minutes a calmodel sample (from about 10) and 3 to 5 minutes a tc run (from 7 to 24). CI took 51 minutes in the check run of commit bdddfa6, still not near 30, because startup's runs come last in signoff's order and take up to 26 minutes each.
      - doc/notes/ci.md.
    * - L11
      - One whole R2 unit moves the slope at vref by 0.22 mV/K.

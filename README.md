@@ -17,7 +17,7 @@ DRYREF is a 1.22 V bandgap reference for an IHP SG13G2 sub-GHz transceiver. It r
 
 ## Results
 
-The core's three matched blocks are drawn (layout/, Magic Tcl) and every bench of the whole circuit simulates their capacitance extraction: dryref_qpair, dryref_rptat and dryref_inpair are extracted, and the other blocks are schematics with junction areas computed by the kit and estimated wire loads. signoff's table calls every row 'met on the schematic', because the other blocks are schematics; the deck of each run holds the three drawn blocks as extracted netlists with their wiring capacitance. The figures below come from the `signoff run signoff/dryref.toml` of a `.ci/run` check on a clean clone of commit 4d29829 (doc/notes/ci.md). `signoff sim` runs of loop and psrr on the same benches, one corner at a time, gave the same figures; every other row equals the check run of commit a915e02.
+The core's three matched blocks are drawn (layout/, Magic Tcl) and every bench of the whole circuit simulates their capacitance extraction: dryref_qpair, dryref_rptat and dryref_inpair are extracted, and the other blocks are schematics with junction areas computed by the kit and estimated wire loads. signoff's table calls every row 'met on the schematic', because the other blocks are schematics; the deck of each run holds the three drawn blocks as extracted netlists with their wiring capacitance. The figures below come from the `signoff run signoff/dryref.toml` of a `.ci/run` check on a clean clone of commit bdddfa6 (doc/notes/ci.md).
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
@@ -43,9 +43,9 @@ The core's three matched blocks are drawn (layout/, Magic Tcl) and every bench o
 | 2 uA load step: peak deviation, time to stay within 0.1 mV | | 3.13 mV, 0.47 us | 3.31 mV, 0.55 us | 3.01 mV, 0.42 us | loadstep |
 | trim span and largest step | 12 mV, 0.8 mV (tt) | 12.04 mV, 0.794 mV | | | trim |
 | largest trim step at -40 and 85 C | 0.824 mV (own, tt) | 0.803 mV, 0.792 mV | | | trim |
-| error after a DC calibration on transistors, 30 samples | ±10 mV, mean and 3 sigma (own) | 0.18 mV, -7.14 to 7.51 mV | | | calmodel |
+| error after a DC calibration on transistors, 30 samples | ±10 mV, mean and 3 sigma (own) | 0.28 mV, -7.35 to 7.91 mV | | | calmodel |
 | error at code 16 before calibration, 30 samples | printed (stretch) | 3.47 mV, -42.4 to 49.4 mV | | | calmodel |
-| calibration-state code minus closed-loop null code | -1 to 1, every sample (own) | 0 (21 samples), 1 (9 samples) | | | calmodel |
+| calibration-state code minus closed-loop null code | -1 to 1, every sample (own) | 0 (22 samples), 1 (8 samples) | | | calmodel |
 
 The drawn blocks, each judged alone by its own configuration (`signoff run signoff/dryref_qpair.toml` and the like) and by the project's rule measure (`make test-rules`):
 

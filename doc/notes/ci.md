@@ -1,5 +1,23 @@
 # CI run time
 
+## Searches by successive approximation (commit bdddfa6)
+
+calmodel and tc no longer walk the 32 codes. Each pauses its transient at the end of each trial code and sets the next code of a successive approximation, as the logic does (doc/notes/calmodel.md): calmodel's transient is 198 us instead of 516 us and tc's calibration-state transient 90 us instead of 200 us, with every row as before. A check run of `.ci/run` on a clean clone of commit bdddfa6 with an empty HOME ended with exit 0 after 51 minutes (`make test` 3077 s, 275 CPU minutes against 544 before). During the run the machine also ran, at times, up to two single-thread jobs that were not part of it (a flow run of about 90 s, twice, and a logic run). SIGNOFF OPEN for dryref: the spec check passed 33 of 40 items in 2777 s, and only the pending rows failed; the fault run took 224 s (from 900 s) and caught the DAC fault. SIGNOFF PASS for dryref_qpair, dryref_rptat and dryref_inpair. The clone had no ../shared, so its lock check was not applicable there. Wall time of each run, from the files in its folder:
+
+| bench | runs | time a run |
+|---|---|---|
+| startup | 3 | 1143 to 1559 s |
+| cal | 3 | 449 to 650 s |
+| trim | 3 | 407 to 447 s |
+| tc | 6 | 267 to 383 s (445 to 1441 s before) |
+| loadstep | 3 | 244 to 309 s |
+| calmodel | 30 | 165 to 339 s (530 to 796 s before) |
+| loop (296 s at slow_cold, with the seed) | 3 | 84 to 296 s |
+| latch | 3 | 112 to 116 s |
+| psrr and the block benches | 3 each | under 80 s |
+
+CI is still not near 30 minutes. The longest bench is startup, whose three runs take up to 26 minutes each, and signoff starts them 20 minutes into the spec check: it takes the runs in the order of the rows in the locked limits, which puts the 30 calmodel samples, cal, tc, psrr and loop ahead of startup, and the spec check ended when the tt start-up run did, 2765 s in. With startup started first, the same runs would fit in about 32 minutes on 8 cores. What is left to cut is startup's own cost (1.3 ms of transient with the logic co-simulated), which has not been tried. This is the third recorded attempt at the CI time, after the two below.
+
 ## Seeded operating points, trim through the runner (commit 4d29829)
 
 A check run of `.ci/run` on a clean clone of commit 4d29829 with an empty HOME ended with exit 0 after 88 minutes (`make test` 5292 s; 544 CPU minutes for the whole run). SIGNOFF OPEN for dryref: the spec check passed 33 of 40 items in 4323 s, and only the pending rows failed; the fault run took 900 s, and the DAC fault was caught (tc_code read 31 at every corner; at slow_cold the patched tc stalled once at 10 ns and ran at 7 ns). SIGNOFF PASS for dryref_qpair, dryref_rptat and dryref_inpair. The clone had no ../shared, so its lock check was not applicable there. The project tests passed: logic 1795 checks, 78 measurement cases, 31 runner cases, 53 rule-measure cases. The loop bench's operating point converged from the seed at slow_cold (second step limit, 50 ns) and from ngspice's own start at tt and fast_hot; psrr's converged from ngspice's own start at all three. Wall time of each run, from the files in its folder:
