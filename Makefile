@@ -16,7 +16,7 @@ COSIM_PARAM := $(RTL_OUT)/dryref_cal_cosim.param
 LOGIC_VVP   := $(LOGIC_OUT)/dryref_cal_tb.vvp
 OSDI_DIR    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 
-.PHONY: all rtl layout layout-png test-logic test-cosim test-measure test-retry test-rules test signoff cal cal-mismatch mismatch-qpair netlists crossings
+.PHONY: all rtl layout layout-png test-logic test-logic-model test-calmodel test-modeltc test-flow test-cosim test-measure test-retry test-rules test signoff cal cal-mismatch mismatch-qpair netlists crossings noise plots
 
 all: rtl
 
@@ -50,6 +50,22 @@ test-cosim: rtl
 	rc=$$?; grep -E '^[a-z_]+ = |FAIL' run.log; \
 	test $$rc -eq 0 && grep -q '^cosim_failures = 0$$' run.log \
 	  && ! grep -q 'mismatched XSPICE/co-simulator' run.log
+
+# the real-number model's parameter reading, the logic bench's runner and its own counting
+test-logic-model:
+	tclsh tests/logic_test.tcl
+
+# the model half of the calmodel bench on known figures
+test-calmodel:
+	tclsh tests/calmodel_test.tcl
+
+# fits and readings of the modeltc bench on known answers
+test-modeltc:
+	tclsh tests/modeltc_test.tcl
+
+# report reading of the flow bench, and its failure when the flow cannot run
+test-flow:
+	tclsh tests/flow_test.tcl
 
 test-measure:
 	tclsh tests/measure.tcl
@@ -89,7 +105,7 @@ netlists:
 signoff: rtl layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: rtl netlists test-logic test-cosim test-measure test-retry test-rules signoff
+test: rtl netlists test-logic test-logic-model test-calmodel test-modeltc test-flow test-cosim test-measure test-retry test-rules signoff
 
 # the main job: whole-circuit calibration at the typical corner
 cal: rtl
@@ -116,3 +132,11 @@ crossings: rtl layout
 	  echo $$bench $$corner; done; done | xargs -P $(CROSSING_JOBS) -L 1 sh -c \
 	  'signoff sim crossings/dryref_crossings.toml $$0 --corner $$1 --out build/crossings/$$0.$$1 \
 	    > build/crossings/$$0.$$1.log 2>&1; tail -n 3 build/crossings/$$0.$$1.log'
+
+# the output noise of the closed loop at tt, kept out of CI, for the datasheet
+noise: rtl layout
+	signoff sim datasheet/dryref_datasheet.toml noise --corner tt --out build/datasheet
+
+# the datasheet's curves, from the run folders of the last signoff run and of make noise
+plots:
+	tclsh scripts/plots.tcl build/signoff/dryref/spec build/datasheet/spec doc/img

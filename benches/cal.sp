@@ -21,7 +21,7 @@ xlogic dvdd 0 clk rst_n ready cmp cal trim4 trim3 trim2 trim1 trim0 done dryref_
 xcload vref 0 cap_cmim w=57.7u l=57.7u
 
 .control
-save v(vref) v(done) v(dvdd) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vavdd) v(xdut.xbody.c1) v(xdut.xbody.e1) v(xdut.xbody.c2) v(xdut.xbody.e2) v(xdut.xbody.inp)
+save v(vref) v(avdd) v(done) v(dvdd) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vavdd) v(xdut.xbody.c1) v(xdut.xbody.e1) v(xdut.xbody.c2) v(xdut.xbody.e2) v(xdut.xbody.inp)
 save v(xdut.xbody.xbias.base) v(xdut.xbody.xbias.qc) v(xdut.xbody.xbias.emit) v(xdut.xbody.xbias.qc3)
 tran 20n 400u 0 100n
 let t_stop = 400e-6

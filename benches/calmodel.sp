@@ -52,6 +52,9 @@ let null_code = 0
 let trial = 16
 let bit = 16
 let precal_v = 1e9
+let loop_codes = vector(6)*0
+let loop_inputs = vector(6)*0
+let loop_vrefs = vector(6)*0
 let walk_settle_mv = 0
 
 * benches/retry.tcl sets the step limit, and runs the deck again with another when ngspice
@@ -116,6 +119,9 @@ while p lt 11
     if moved gt walk_settle_mv
       let walk_settle_mv = moved
     end
+    let loop_codes[p - 6] = trial
+    let loop_inputs[p - 6] = dx
+    let loop_vrefs[p - 6] = vx
     if p eq 6
       let precal_v = vx
     end
@@ -169,6 +175,9 @@ if dx gt 1e8 or de gt 1e8 or vx gt 1e8
   echo "error: the closed loop was not read at the calibration-state code"
   quit 1
 end
+let loop_codes[5] = cal_code
+let loop_inputs[5] = dx
+let loop_vrefs[5] = vx
 let moved = abs(dx - de)*1e3
 if moved gt walk_settle_mv
   let walk_settle_mv = moved
@@ -187,5 +196,17 @@ echo "cal_code = $&cal_code"
 echo "cal_dc_error_mv = $&cal_dc_error_mv"
 echo "null_code = $&null_code"
 echo "code_difference = $&code_difference"
+
+* the closed-loop readings, in the order of the codes, for the model
+let k = 0
+while k lt 6
+  let code_here = loop_codes[k]
+  let input_here = loop_inputs[k]*1e3
+  let vref_here = loop_vrefs[k]
+  echo "loop_code_$&k = $&code_here"
+  echo "loop_input_mv_$&k = $&input_here"
+  echo "loop_vref_v_$&k = $&vref_here"
+  let k = k + 1
+end
 .endc
 .end

@@ -38,6 +38,7 @@ if t_end lt 179.9e-6
   echo "error: the transient stopped at $&t_end s"
   quit 1
 end
+wrdata loadstep_curve.txt v(vref)
 let index = vector(length(time))
 let ring_ratio = 0
 let peak_dev_mv = 0

@@ -17,6 +17,7 @@ let tv2 = ac1.tv
 let t = (tv2*ti - 1)/(tv2 + ti + 2)
 let gain_db = db(t)
 let phase = 180/pi*cph(t)
+wrdata loop_curve.txt gain_db phase
 let f = real(frequency)
 let n = length(gain_db)
 let dc_gain_db = gain_db[0]

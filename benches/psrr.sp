@@ -45,6 +45,7 @@ end
 echo "vref_op_v = $&v(vref)"
 ac dec 20 100 10meg
 let rejection = -db(v(vref))
+wrdata psrr_curve.txt rejection
 meas ac psrr_db find rejection at=10k
 meas ac psrr_1k_db find rejection at=1k
 meas ac psrr_100k_db find rejection at=100k

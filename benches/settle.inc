@@ -9,6 +9,7 @@ if t_end lt (t_stop - 1e-9)
   echo "error: the transient stopped at $&t_end s, before its end at $&t_stop s"
   quit 1
 end
+wrdata settle_curve.txt v(vref) v(avdd) v(done)
 
 * final values, averaged over the last 20 us
 let t_avg = t_end - 20e-6

@@ -165,6 +165,7 @@ if vbg_v gt 1e8 or vref27 gt 1e8
   quit 1
 end
 echo "vbg_v = $&vbg_v"
+wrdata tc_curve.txt v(vref)
 let highest = vecmax(v(vref))
 let lowest = vecmin(v(vref))
 if not (lowest ge -1 and highest le 10)

@@ -310,6 +310,12 @@ check calmodel_high_trip $figures null_code 11 0
 check calmodel_high_trip $figures code_difference 8 0
 check calmodel_high_trip $figures precal_error_mv 3.4 0.0005
 check calmodel_high_trip $figures cal_dc_error_mv 1.0 0.0005
+check calmodel_high_trip $figures loop_code_1 8 0
+check calmodel_high_trip $figures loop_input_mv_1 -1.75 0.0005
+check calmodel_high_trip $figures loop_vref_v_1 1.2298 1e-6
+check calmodel_high_trip $figures loop_code_5 19 0
+check calmodel_high_trip $figures loop_input_mv_5 3.75 0.0005
+check calmodel_high_trip $figures loop_vref_v_5 1.221 1e-6
 set figures [run_case calmodel_low_trip $calmodel_circuit {trip 8.5 null 22.5} $calmodel_control]
 check calmodel_low_trip $figures cal_code 8 0
 check calmodel_low_trip $figures null_code 22 0

@@ -1,0 +1,75 @@
+dryref output noise at mid code
+.include circuits/dryref.sp
+* itl4 and chgtol serve the seeding transient of benches/retry.tcl, as in the cal bench
+.options method=gear reltol=1e-4 itl1=1000 itl4=200 chgtol=1e-16
+
+* closed loop, code 16, clock parked
+* the supplies, cal and trim4 follow their pwl in the seeding transient of benches/retry.tcl only
+vavdd avdd 0 dc {vdd} ac 1 pwl(0 0 10u {vdd})
+vdvdd dvdd 0 dc {dvdd} pwl(0 0 10u {dvdd})
+* the seeding transient holds cal high through the ramp, so that the core starts at the full
+* supply, as it does after a calibration; with the core starting on the ramp, the seed stalled
+* in the npn arrays at -40 c at every step limit
+vcal cals 0 dc 0 pwl(0 0 10u {dvdd} 20u {dvdd} 20.01u 0)
+rcal cals cal 1k
+vt4 t4s 0 dc {dvdd} pwl(0 0 10u {dvdd})
+rt4 t4s trim4 1k
+vt3 trim3 0 0
+vt2 trim2 0 0
+vt1 trim1 0 0
+vt0 trim0 0 0
+vclk clk 0 0
+xdut avdd dvdd 0 vref clk cal trim4 trim3 trim2 trim1 trim0 cmp ready dryref
+xcload vref 0 cap_cmim w=57.7u l=57.7u
+* in a seeded run this line comes after the seed's nodesets, so vref starts at 1.22 V there too
+.nodeset v(vref)=1.22
+
+.control
+option gmin = 1e-14
+let op_good = 0
+op
+if length(v(vref)) gt 0
+  let op_good = 1
+end
+if op_good eq 0
+  echo "error: the closed-loop operating point did not converge"
+  quit 1
+end
+if not (v(vref) ge 1.15 and v(vref) le 1.3)
+  echo "error: the operating point is off, vref at $&v(vref) V"
+  quit 1
+end
+echo "vref_op_v = $&v(vref)"
+
+* output noise of the closed loop, every device's, from 10 Hz to 1 MHz
+noise v(vref) vavdd dec 20 10 1meg
+
+* the spectrum is in the first of the two plots that noise leaves
+setplot noise1
+let density = onoise_spectrum
+wrdata noise_curve.txt density
+let f = real(frequency)
+let n = length(f)
+let density_1k = 1e9
+let k = 1
+while k lt n
+  if f[k-1] le 1e3 and f[k] gt 1e3
+    let density_1k = density[k-1] + (density[k] - density[k-1])*(1e3 - f[k-1])/(f[k] - f[k-1])
+  end
+  let k = k + 1
+end
+if density_1k gt 1e8
+  echo "error: the noise density was not read at 1 kHz"
+  quit 1
+end
+let noise_1k_nv = density_1k*1e9
+let noise_10_nv = density[0]*1e9
+echo "noise_1k_nv = $&noise_1k_nv"
+echo "noise_10_nv = $&noise_10_nv"
+
+* integrated over the sweep
+setplot noise2
+let noise_uv = onoise_total*1e6
+echo "noise_uv = $&noise_uv"
+.endc
+.end

@@ -13,11 +13,38 @@ The calmodel bench (benches/calmodel.sp) measures, for one mismatch sample, how 
 
 The run stops with an error, and prints no figure, when the transient ends before a pause or before its end, a reading is missing (dvdd, out, avdd, inp, inn or vref) or walk_settle_mv exceeds 0.005 mV. A set trim bit steers its unit into d2, which raises v(inp) - v(inn) in the closed loop, so both searches keep a bit on the same side of the trip. Without mismatch at tt the extracted core gives code 16 in both states.
 
-The bench does not print cal_error_mv, which belongs to the real-number model (signoff/pending).
+The closed-loop readings of the six codes are printed too (loop_code_K, loop_input_mv_K and loop_vref_v_K, K = 0 to 5 in the order of the run), for the model half below.
+
+## Model half
+
+signoff runs the bench as `tclsh benches/calmodel.tcl`. It runs the deck through benches/retry.tcl, reads every figure that the run printed (any other line, a figure printed twice or a missing one stops it), and feeds the real-number model (model/dryref_model.sv, doc/notes/model.md) with the sample's own closed-loop figures:
+
+| model input | from the sample's run |
+|---|---|
+| trim step | least-squares slope of v(inp) - v(inn) against the code over the six closed-loop codes; the five bit steps are 1, 2, 4, 8 and 16 of it |
+| offset, closed loop | v(inp) - v(inn) at code 16 less half a step (the offset with the DAC balanced) |
+| calibration-to-loop difference | code_difference steps, so that the calibration-state offset is the closed-loop offset less code_difference steps |
+| untrimmed vref | vref at code 16; benches/calmodel_tb.sv sets Q2's effective unit count by bisection so that the model gives it at the closed-loop input of code 16 |
+| weight | least-squares slope of vref against v(inp) - v(inn); the testbench scales RL1 and RL2 together until the model's weight equals it |
+
+The other parameters are the nominal design values of model/design.tcl (the kit's npn13G2 card at Nx = 1, the unit counts of circuits/ at their unit values, the kit's rppd coefficients), not block runs. The two fits carry the sample's array and resistor mismatch and the core's sensitivity. The calibration-state offset is known to one code only, because the comparator gives one bit a trial. The testbench then runs the calibration through rtl/dryref_cal.sv at 100 kHz and prints model_code and cal_error_mv (vref minus 1.220 V at the model's code). calmodel.tcl adds step_mv, weight, model_units, model_load_scale, model_weight and cal_model_difference_mv (cal_error_mv minus the transistors' cal_dc_error_mv).
+
+tests/calmodel_test.tcl runs the model half on figures printed by the bench's control block on tests/cases/calmodel_known.cir (tests/cases/calmodel_figures_*.txt): the code and error of both cases (19 and 1.0 mV, 8 and 9.8 mV) within 0.03 mV, the fitted step, weight and offsets, and refusals of a missing, garbled or repeated figure, of a vref that rises with the input, of a first code other than 16 and of a missing file.
 
 ### Step limit
 
 The kit's npn13G2 can stall ngspice ('timestep too small') in the bias block's xq3 at one step limit and not at another, and signoff voids a run whose log holds such a stall even when a later analysis in the same deck runs through. benches/retry.tcl therefore runs the deck from the command of the bench: it replaces the deck's include of the top with signoff's header, cells and circuits/dryref.sp, sets the deck's `set max_step` line to each limit of its list in turn (50, 20 and 35 ns here), and prints the figures of the first run that ends without a stall. It prints the limit it used as max_step_used. Any other ngspice error, a run with no figure, or a stall at every limit fails it. The tc bench runs the same way (10, 7 and 13 ns), and so does trim (50, 20 and 35 ns), whose 10 us ramp stalled in xq3 at slow_cold_high at 50 and 35 ns and ran through at 20 ns. With -seed, the runner serves the operating-point benches loop and psrr (doc/notes/core.md). tests/retry_test.tcl checks the runner on a stand-in deck that prints a stall message at chosen limits, and the seed on a bistable stand-in whose operating point reads one state from ngspice's own start and the other from the seed.
+
+## Model half, 30 samples
+
+`signoff sim signoff/dryref.toml calmodel --corner tt --samples 30 -j 7` with the model half (16.6 minutes for the 30 samples, seven side by side):
+
+| figure | mean | sigma | mean - 3 sigma | mean + 3 sigma | range |
+|---|---|---|---|---|---|
+| cal_error_mv (model) | 0.14 | 2.54 | -7.48 | 7.76 | -4.83 to 4.80 |
+| cal_dc_error_mv (transistors) | 0.28 | 2.54 | -7.35 | 7.91 | -4.63 to 4.82 |
+
+The model's search ended on the transistors' calibration-state code in every sample. cal_model_difference_mv ranged from -0.82 to 0.47 mV (mean -0.14 mV). The fitted trim step ranged from 0.740 to 0.858 mV, the weight from -3.68 to -3.81, and the load scale from 0.979 to 1.016 of the design value. The transistor figures of every sample equal those of the run above.
 
 ## Rows
 
@@ -25,6 +52,7 @@ The kit's npn13G2 can stall ngspice ('timestep too small') in the bias block's x
 |---|---|---|
 | cal_dc_error (own) | cal_dc_error_mv, mean and 3 sigma of 30 samples | ±10 mV |
 | cal_null_codes (own) | code_difference, every sample | -1 to 1 |
+| cal_error | cal_error_mv of the model, mean and 3 sigma of 30 samples | ±10 mV |
 | precal_error (stretch) | precal_error_mv, mean and 3 sigma of 30 samples | printed |
 
 ## Tests
