@@ -73,12 +73,14 @@ proc main {spec noise out} {
     set lines {}
     foreach corner $corners {
         set table [check_table [file join $spec tc $corner tc_curve.txt] 2]
-        lappend lines "'$table' using 1:(\$2*1000) with lines lw 2 title '$corner'"
+        lappend lines "'$table' using 1:(\$2*1000) with lines lw 2 title '$corner' noenhanced"
     }
     gnuplot "$head
 set output '[file join $out vref_temperature.png]'
 set xlabel 'temperature (C)'
 set ylabel 'vref (mV)'
+set xrange \[-40:85\]
+set key bottom left
 plot [join $lines {, }]
 "
 
@@ -86,7 +88,7 @@ plot [join $lines {, }]
     set lines {}
     foreach corner $corners {
         set table [check_table [file join $spec psrr $corner psrr_curve.txt] 2]
-        lappend lines "'$table' using 1:2 with lines lw 2 title '$corner'"
+        lappend lines "'$table' using 1:2 with lines lw 2 title '$corner' noenhanced"
     }
     gnuplot "$head
 set output '[file join $out psrr.png]'
@@ -142,6 +144,7 @@ plot \[95:180\] '$table' using (\$1*1e6):(\$2*1000) with lines lw 2 title 'vref'
 set output '[file join $out trim_steps.png]'
 set xlabel 'code'
 set ylabel 'input-referred step (mV)'
+set xrange \[0:31\]
 set yrange \[0:1\]
 set style fill solid 0.5
 plot '$table' using 1:2 with boxes title 'step', 0.8 with lines lw 2 title 'limit'
@@ -154,6 +157,7 @@ plot '$table' using 1:2 with boxes title 'step', 0.8 with lines lw 2 title 'limi
 set output '[file join $out noise.png]'
 set logscale xy
 set format x '10^{%L}'
+set format y '10^{%L}'
 set xlabel 'frequency (Hz)'
 set ylabel 'output noise (V/sqrt(Hz))'
 plot '$table' using 1:2 with lines lw 2 title 'vref'

@@ -38,7 +38,11 @@ proc run_case {name circuit overrides control} {
     set file [open $deck w]
     puts $file "$circuit\n$control\n.end"
     close $file
+    # the decks write their curves (wrdata) into the folder they run in
+    set here [pwd]
+    cd $dir
     set status [catch {exec timeout 120 ngspice -b $deck 2>@1} log]
+    cd $here
     set file [open [file join $dir run.log] w]
     puts $file $log
     close $file

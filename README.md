@@ -17,7 +17,7 @@ DRYREF is a 1.22 V bandgap reference for an IHP SG13G2 sub-GHz transceiver. It r
 
 ## Results
 
-The core's three matched blocks are drawn (layout/, Magic Tcl) and every bench of the whole circuit simulates their capacitance extraction: dryref_qpair, dryref_rptat and dryref_inpair are extracted, and the other blocks are schematics with junction areas computed by the kit and estimated wire loads. signoff's table calls every row 'met on the schematic', because the other blocks are schematics; the deck of each run holds the three drawn blocks as extracted netlists with their wiring capacitance. The figures below come from the `signoff run signoff/dryref.toml` of a `.ci/run` check on a clean clone of commit bdddfa6 (doc/notes/ci.md).
+The core's three matched blocks are drawn (layout/, Magic Tcl) and every bench of the whole circuit simulates their capacitance extraction: dryref_qpair, dryref_rptat and dryref_inpair are extracted, and the other blocks are schematics with junction areas computed by the kit and estimated wire loads. signoff's table calls every row 'met on the schematic', because the other blocks are schematics; the deck of each run holds the three drawn blocks as extracted netlists with their wiring capacitance. The figures below come from the `signoff run signoff/dryref.toml` of a `.ci/run` check on a clean clone of commit 1bef697, which ended SIGNOFF PASS with all 40 rows met and the three planted faults caught (doc/notes/ci.md); the rows that the check run of commit bdddfa6 also had gave the same figures there.
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
@@ -46,6 +46,12 @@ The core's three matched blocks are drawn (layout/, Magic Tcl) and every bench o
 | error after a DC calibration on transistors, 30 samples | ±10 mV, mean and 3 sigma (own) | 0.28 mV, -7.35 to 7.91 mV | | | calmodel |
 | error at code 16 before calibration, 30 samples | printed (stretch) | 3.47 mV, -42.4 to 49.4 mV | | | calmodel |
 | calibration-state code minus closed-loop null code | -1 to 1, every sample (own) | 0 (22 samples), 1 (8 samples) | | | calmodel |
+| error after calibration, model fed by each sample's transistor run, 30 samples | ±10 mV, mean and 3 sigma | 0.14 mV, -7.48 to 7.76 mV | | | calmodel (model) |
+| model against transistors, largest vref difference over -40 to 85 C | 2 mV (tt) | 0.29 mV (at 85 C) | | | modeltc (model against extracted core) |
+| failed checks of the logic bench around the model | 0 | 0 | | | logic (model and RTL) |
+| outputs unknown after reset | 0 | 0 | | | logic (model and RTL) |
+| violations after detailed routing, dryref_cal | 0 | 0 | | | flow |
+| worst setup and hold slack, 5% derate, slow and fast Liberty | 0 ns or more | 0.430 ns slow, 0.181 ns fast | | | flow |
 
 The drawn blocks, each judged alone by its own configuration (`signoff run signoff/dryref_qpair.toml` and the like) and by the project's rule measure (`make test-rules`):
 
@@ -55,7 +61,7 @@ The drawn blocks, each judged alone by its own configuration (`signoff run signo
 | dryref_rptat | 24 + 16 equal rppd units interleaved, a dummy at each end | 2587 um2 | clean, match | no N+ area |
 | dryref_inpair | 2 x 6 fingers in ABBA order, a dummy at each end | 272 um2 | clean, match | 5.4 um |
 
-The calibration accuracy of the real-number model (cal_error), the model itself, the logic bench and the flow are not built yet; signoff/pending lists them with every other open item. The runs at the crossings of the specification's ranges are in doc/notes/crossings.md.
+Every row of the specification is built, and signoff/pending is empty. The datasheet (doc/datasheet.rst) has the curves behind these rows and the output noise, an estimate from .noise (`make noise`). The runs at the crossings of the specification's ranges are in doc/notes/crossings.md. CI is not near the 30 minutes that the specification aims at (doc/notes/ci.md).
 
 ## Commands
 
@@ -78,11 +84,13 @@ Other targets, kept out of CI:
 | `make layout-png` | the pictures in doc/img/ |
 | `make cal-mismatch` | the whole-circuit calibration on three mismatch samples at tt |
 | `make mismatch-qpair` | the npn arrays alone in an ideal loop, 30 mismatch samples |
+| `make noise` | the output noise of the closed loop at tt (datasheet/dryref_datasheet.toml), into build/datasheet/ |
+| `make plots` | the datasheet's curves in doc/img/, from the run folders of the last `signoff run` and of `make noise` |
 | `make crossings` | each block's shortest bench, then psrr, trim, loadstep, loop and cal at the crossings of the specification's ranges (crossings/dryref_crossings.toml), CROSSING_JOBS (6) side by side; results in doc/notes/crossings.md |
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, Tcl, make, Magic, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the sign-off command installed on this machine. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
+The project needs ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, Tcl, make, patch, Magic, KLayout, OpenROAD with Yosys and OpenROAD-flow-scripts (`$FLOW_HOME`, /opt/orfs/flow when unset), the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the sign-off command installed on this machine. `make plots` needs gnuplot (Debian's gnuplot-nox). The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
 ## Interface
 
@@ -100,7 +108,9 @@ The analog top `dryref` (circuits/dryref.sp) carries the logic interface (cal, t
 
 ## Limitations
 
+- When cal falls, vref overshoots toward avdd for about 1 us (3.22 V at tt after a 10 us ramp) before it settles; no row limits this, and no fix has been made (doc/notes/core.md).
 - Q2's array units run near 4 nA with VBE near 0.5 V, below the 0.65 V that the kit states as the model's range. The design relies on the model's ideal exponential there.
-- Noise is not simulated yet.
+- Noise comes from a small-signal .noise analysis of the closed loop and is an estimate; the devices are silent in transient.
+- The real-number model in calmodel takes the sample's trim step, offset, weight and vref at code 16 from its transistor run and the other parameters from the design values of model/design.tcl; in modeltc every parameter comes from block runs at the corner (doc/notes/model.md, doc/notes/calmodel.md).
 - The whole circuit's operating point does not always converge in ngspice (612 npn13G2, most of them at zero bias while calibrating). The loop and psrr benches run through benches/retry.tcl -seed, which runs the deck again from the nodesets of a transient from rest when the operating point fails from ngspice's own start; tc tries a few gmin values in turn, and the calibration-state searches run as transients from rest (doc/notes/core.md).
 - The kit's npn13G2 can stall a transient ('timestep too small') at one step limit and not at another. The tc, trim and calmodel benches run through benches/retry.tcl, which runs the deck again with the next limit of a list when it stalls and prints the figures of the first complete run.

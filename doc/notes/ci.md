@@ -1,5 +1,9 @@
 # CI run time
 
+## Model, logic and flow benches added (commit 1bef697)
+
+A check run of `.ci/run` on a clean clone of commit 1bef697 with an empty HOME ended with exit 0 after 53.5 minutes (`make test` 3207 s, 291 CPU minutes). For its first 12 minutes the machine also ran two trim runs that were not part of it. SIGNOFF PASS for dryref: the spec check passed 40 of 40 items in 2710 s, and the fault run caught all three planted faults in 429 s (dac_steering_swapped by tc_code, dac_msb_eight_units by trim_span, sar_last_bit_untested by logic_failures). SIGNOFF PASS for dryref_qpair, dryref_rptat and dryref_inpair. The clone had no ../shared, so its lock check was not applicable there. The new benches took 87 s (flow), 62 s (modeltc) and under 1 s (logic); calmodel's model half adds about 2 s to a sample (178 to 352 s). startup (1098 to 1421 s, started 20 minutes into the spec check) again set the end of the spec check. The fault run grew from 224 to 429 s with the trim run of the DAC fault.
+
 ## Searches by successive approximation (commit bdddfa6)
 
 calmodel and tc no longer walk the 32 codes. Each pauses its transient at the end of each trial code and sets the next code of a successive approximation, as the logic does (doc/notes/calmodel.md): calmodel's transient is 198 us instead of 516 us and tc's calibration-state transient 90 us instead of 200 us, with every row as before. A check run of `.ci/run` on a clean clone of commit bdddfa6 with an empty HOME ended with exit 0 after 51 minutes (`make test` 3077 s, 275 CPU minutes against 544 before). During the run the machine also ran, at times, up to two single-thread jobs that were not part of it (a flow run of about 90 s, twice, and a logic run). SIGNOFF OPEN for dryref: the spec check passed 33 of 40 items in 2777 s, and only the pending rows failed; the fault run took 224 s (from 900 s) and caught the DAC fault. SIGNOFF PASS for dryref_qpair, dryref_rptat and dryref_inpair. The clone had no ../shared, so its lock check was not applicable there. Wall time of each run, from the files in its folder:

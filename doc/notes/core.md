@@ -134,3 +134,18 @@ dryref_body holds every block and has two vref ports, vref (load, divider, start
 | 1 | 19 | 19 | 1.2209 V | 103.4 us | 1.369 V |
 | 2 | 16 | 16 | 1.2177 V | 103.6 us | 1.328 V |
 | 3 | 17 | 17 | 1.2207 V | 103.4 us | 1.365 V |
+
+## vref overshoot when the loop closes
+
+The datasheet's calibration curve, drawn from the cal bench's run folder of the check run of commit 1bef697, shows vref rising to near avdd for about 1 us when cal falls. Read from the saved curves (cal bench, 10 us ramp; startup bench, 1 ms ramp):
+
+| run | peak | time above 1.3 V |
+|---|---|---|
+| cal, tt | 3.22 V, 60 ns after cal falls | 1.0 us |
+| cal, slow_cold | 2.93 V | 1.1 us |
+| cal, fast_hot (3.6 V) | 3.48 V | 0.96 us |
+| startup, tt | 2.80 V | 0.5 us |
+| startup, slow_cold | 2.82 V | 0.8 us |
+| startup, fast_hot | 2.88 V | 0.35 us |
+
+vref then settles within 1 mV by 103.4 us at every corner, so the settle row is met, and no row of the specification limits the overshoot. The cause read from circuits/dryref_amp.sp: while cal is high the amplifier's output node out is the comparator's output and sits at a rail, and the switch s_out joins it to vref when cal falls, so vref starts from out's level and the loop pulls it back. The runs did not separate this from the loop's own slewing. A circuit whose vref input cannot take avdd for a microsecond needs a fix here (for example out released to its closed-loop level before s_out closes); none has been made, and the overshoot is stated in the datasheet.
