@@ -8,30 +8,10 @@ if {[info exists env(SIGNOFF_DIR)]} {
 }
 file mkdir $work
 
-# nominal parameters: the kit's npn13G2 card at Nx = 1, a round current gain, the unit counts of
-# circuits/ at 2.5k, 20k and 4.3k a unit, the kit's rppd coefficients, and the design's 0.772 mV
-# centre step for the trim
-set params {
-    is_a        1.2025e-17
-    nf          1.018
-    tnf_per_k   1.5e-4
-    xti         2.3
-    eg_ev       1.056
-    tnom_c      27
+# the model's design values, at 27 C with no offset and the design's 0.772 mV centre step
+source [file join $root model design.tcl]
+set params [dict merge $design_values {
     temp_c      27
-    n1          256
-    n2          256
-    beta1       500
-    beta2       500
-    xtb         -2
-    r1_ohm      60e3
-    r2_ohm      40e3
-    rl1_ohm     20e3
-    rl2_ohm     200e3
-    ra_ohm      60.2e3
-    rb_ohm      322.5e3
-    tc1_per_k   170e-6
-    tc2_per_k2  0.4e-6
     vos_v       0
     vos_shift_v 0
     trim_bit0_v 0.772e-3
@@ -39,7 +19,7 @@ set params {
     trim_bit2_v 3.088e-3
     trim_bit3_v 6.176e-3
     trim_bit4_v 12.352e-3
-}
+}]
 
 # -drop NAME leaves a parameter out, and plusargs go to vvp
 set extra {}

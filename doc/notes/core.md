@@ -149,3 +149,7 @@ The datasheet's calibration curve, drawn from the cal bench's run folder of the 
 | startup, fast_hot | 2.88 V | 0.35 us |
 
 vref then settles within 1 mV by 103.4 us at every corner, so the settle row is met, and no row of the specification limits the overshoot. The cause read from circuits/dryref_amp.sp: while cal is high the amplifier's output node out is the comparator's output and sits at a rail, and the switch s_out joins it to vref when cal falls, so vref starts from out's level and the loop pulls it back. The runs did not separate this from the loop's own slewing. A circuit whose vref input cannot take avdd for a microsecond needs a fix here (for example out released to its closed-loop level before s_out closes); none has been made, and the overshoot is stated in the datasheet.
+
+## Stretch temperature coefficient
+
+The stretch row of 30 ppm/C is missed at tt (34.8 ppm/C) and fast_hot (48.4 ppm/C) and met at slow_cold (12.2 ppm/C), in the check runs of commits 1bef697 and 2a5fe9d. A stretch row gates nothing. The tc curves of the datasheet (doc/img/vref_temperature.png) show the cause: at tt and fast_hot vref falls all the way from -40 to 85 C (1222.7 to 1217.4 mV at tt), so the slope's zero lies below -40 C and the PTAT share is short of the centred value, while at slow_cold the curve peaks near -15 C. Raising R2/R1 moves the zero up. By the design review's 0.22 mV/K for a whole R2 unit, one of today's half units moves the slope at vref by about 0.11 mV/K, which is more than the 0.04 mV/K mean slope left at tt; a finer step (for example through R1's count as well) was not looked for. No attempt at the stretch goal has been made, so none is recorded.

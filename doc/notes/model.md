@@ -84,7 +84,7 @@ benches/logic_tb.sv is a self-checking Icarus testbench around the model. benche
 
 It writes into $SIGNOFF_DIR, or build/logic when that is not set. It exits non-zero when the compile or vvp fails, when the log holds a vvp run-time error, or when either line is missing or repeated, and prints no figure then. Arguments beginning with + are passed to vvp ahead of its own parameters, so they take precedence, and `-drop NAME` leaves a parameter out.
 
-The runner's parameters are nominal design values, not measurements: the kit's npn13G2 card at Nx = 1, a round current gain of 500 for each array with an exponent of -2, 256 units a side, the unit counts of circuits/ at 2.5 kohm (R1 24 units, R2 16), 20 kohm (RL1 1, RL2 10) and 4.3 kohm (Ra 14, Rb 75), the kit's rppd coefficients, zero offsets, and bit steps of 0.772 mV times 1, 2, 4, 8 and 16 at 27 C.
+The runner's parameters are the design values of model/design.tcl, which calmodel's model half uses too, with the run's own temperature, offsets and bit steps added. They are not measurements: the kit's npn13G2 card at Nx = 1, a round current gain of 500 for each array with an exponent of -2, 256 units a side, the unit counts of circuits/ at 2.5 kohm (R1 24 units, R2 16), 20 kohm (RL1 1, RL2 10) and 4.3 kohm (Ra 14, Rb 75), the kit's rppd coefficients, zero offsets, and bit steps of 0.772 mV times 1, 2, 4, 8 and 16 at 27 C.
 
 | check | what is checked |
 |---|---|
