@@ -107,13 +107,15 @@ signoff: rtl layout
 
 test: rtl netlists test-logic test-logic-model test-calmodel test-modeltc test-flow test-cosim test-measure test-retry test-rules signoff
 
-# the main job: whole-circuit calibration at the typical corner
-cal: rtl
+# the main job: whole-circuit calibration at the typical corner, on the drawn core
+cal: rtl layout
 	signoff sim signoff/dryref.toml cal --corner tt
 
-# the whole-circuit calibration with the logic acting, on three mismatch samples at tt
+# the whole-circuit calibration with the latch and the logic acting, on the first ten mismatch
+# samples at tt, beside calmodel on the same samples
 cal-mismatch: rtl layout
-	signoff sim signoff/dryref.toml cal --corner tt --samples 3 --out build/cal-mismatch
+	signoff sim signoff/dryref.toml cal --corner tt --samples 10 --out build/cal-mismatch
+	signoff sim signoff/dryref.toml calmodel --corner tt --samples 10 --out build/cal-mismatch-model
 
 # mismatch of the npn arrays alone, sigma of vbg over 30 samples
 mismatch-qpair:

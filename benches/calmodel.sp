@@ -1,23 +1,24 @@
 dryref calibration on transistors, one mismatch sample
 .include circuits/dryref.sp
-.options method=gear reltol=1e-4 itl1=1000 itl4=200 chgtol=1e-16
+.options klu method=gear reltol=1e-4 itl1=1000 itl4=200 chgtol=1e-16
 
-* both searches are successive approximations in one transient from rest, msb first, as the
-* logic makes them: the control block pauses the run at the end of each trial code, reads the
-* circuit, and sets the next code on the trim sources. calibrating, from t0, tc a code (the
-* logic's clock period: near its trip the comparator's reading depends on the code before); cal
-* falls after the fifth trial and code 16 is held for the loop to settle; closed loop, the
-* first trial (code 16) ends at t1 + tl and each later code lasts tl; a last code, the
-* calibration-state code, is read in the closed loop
-.param t0=40u tc=10u t1=150u tl=8u tr=10n
+* one transient from rest. calibrating, the control block pauses the run at each rising clock
+* edge of the logic's timeline, reads the comparator as dryref_latch samples it on the falling
+* edge 5 us after the trial code was set, and sets the next code on the trim sources. code 16,
+* the reset code, is held from the end of the ramp to the first decision; after the five trials
+* the fixed codes 8 and 24 are held for one period each, so that the first stage's output is
+* read at three codes that do not depend on the search. cal then falls with the calibration
+* code set, and the closed loop is read at that code, at its neighbour on the side of the null
+* and at code 16 (at the other neighbour when one of the two is 16)
 vavdd avdd 0 pwl(0 0 20u {vdd})
 vdvdd dvdd 0 pwl(0 0 20u {dvdd})
-vcal cals 0 pwl(0 {dvdd} {t0+5*tc} {dvdd} {t0+5*tc+tr} 0)
+vcal cals 0 {dvdd}
 rcal cals cal 1k
+ccal cal 0 10p
 
 * trim sources, set by the control block. a set code is a step of the source; 1k and 10 pF
-* make it an edge of 10 ns time constant, which ngspice follows (a bare step stalled the
-* bias block's xq3 in the first step after it)
+* make it an edge of 10 ns time constant, which ngspice follows (a bare step stalled the bias
+* block's xq3 in the first step after it)
 vt4 t4s 0 0
 vt3 t3s 0 0
 vt2 t2s 0 0
@@ -37,35 +38,39 @@ vclk clk 0 0
 xdut avdd dvdd 0 vref clk cal trim4 trim3 trim2 trim1 trim0 cmp ready dryref
 xcload vref 0 cap_cmim w=57.7u l=57.7u
 
-* an operating point of the whole circuit in the calibration state often fails to converge,
-* so both searches read one transient from rest; a closed-loop reading is refused when the
-* input still moved in the last 3 us of its code
 .control
-save v(avdd) v(dvdd) v(vref) v(xdut.xbody.out) v(xdut.xbody.inp) v(xdut.xbody.inn)
+save v(avdd) v(dvdd) v(vref) v(xdut.xbody.out) v(xdut.xbody.d1) v(xdut.xbody.d2) v(xdut.xbody.inp) v(xdut.xbody.inn)
 
-* the pauses: the start of the first calibrating trial, the end of each of the five, then the
-* end of each of the five closed-loop trials; the run ends after the last code
-compose pauses values 40e-6 50e-6 60e-6 70e-6 80e-6 90e-6 158e-6 166e-6 174e-6 182e-6 190e-6
-let t_last = 198e-6
 let cal_code = 0
-let null_code = 0
 let trial = 16
 let bit = 16
-let precal_v = 1e9
-let loop_codes = vector(6)*0
-let loop_inputs = vector(6)*0
-let loop_vrefs = vector(6)*0
+let fixed_codes = vector(3)
+let fixed_codes[0] = 16
+let fixed_codes[1] = 8
+let fixed_codes[2] = 24
+let fixed_x = vector(3)*0 + 1e9
+let loop_codes = vector(3)*0 - 1
+let loop_inputs = vector(3)*0 + 1e9
+let loop_vrefs = vector(3)*0 + 1e9
 let walk_settle_mv = 0
+
+* pauses: the end of the ramp, each rising edge from the second trial on, the edges that end
+* the fixed codes (cal falls at the second), then the ends of the first two closed-loop codes
+compose pauses values 20e-6 50e-6 60e-6 70e-6 80e-6 90e-6 100e-6 110e-6 125e-6 133e-6
+let t_last = 141e-6
 
 * benches/retry.tcl sets the step limit, and runs the deck again with another when ngspice
 * stalls in the bias block's xq3 at zero bias during the ramp
 set max_step = 50n
 let t_stop = pauses[0]
 stop when time > $&t_stop
-tran 20n 198.1u 0 $max_step uic
+tran 20n 141.1u 0 $max_step uic
 let p = 0
 while p lt 11
-  let t_pause = pauses[p]
+  let t_pause = t_last
+  if p lt 10
+    let t_pause = pauses[p]
+  end
   let t_now = time[length(time) - 1]
   if t_now lt t_pause
     echo "error: the transient stopped at $&t_now s, before the pause at $&t_pause s"
@@ -79,12 +84,29 @@ while p lt 11
     quit 1
   end
 
-  * calibrating: the bit stays while the comparator is high
+  * the first stage's output d2 - d1 at the end of a fixed code: code 16 before the first
+  * trial's edge, which keeps it, then codes 8 and 24
+  if p eq 1 or p eq 6 or p eq 7
+    let t_fixed = t_read - 10e-6*(p eq 1)
+    let high = 1e9
+    let low = 1e9
+    meas tran high find v(xdut.xbody.d2) at=$&t_fixed
+    meas tran low find v(xdut.xbody.d1) at=$&t_fixed
+    if high gt 1e8 or low gt 1e8
+      echo "error: the first stage was not read at $&t_fixed s"
+      quit 1
+    end
+    let fixed_x[(p - 5)*(p gt 1)] = high - low
+  end
+
+  * the decision of the trial set one period ago, as the latch takes it on the falling edge:
+  * the bit stays while the comparator is high
   if p ge 1 and p le 5
+    let t_fall = t_pause - 5e-6
     let out_here = 1e9
     let avdd_here = 1e9
-    meas tran out_here find v(xdut.xbody.out) at=$&t_read
-    meas tran avdd_here find v(avdd) at=$&t_read
+    meas tran out_here find v(xdut.xbody.out) at=$&t_fall
+    meas tran avdd_here find v(avdd) at=$&t_fall
     if out_here gt 1e8 or avdd_here gt 1e8
       echo "error: the comparator was not read at code $&trial"
       quit 1
@@ -94,15 +116,21 @@ while p lt 11
     end
     let bit = floor(bit/2)
     let trial = cal_code + bit
-    if p eq 5
-      let trial = 16
-      let bit = 16
-    end
+  end
+  if p eq 5
+    let trial = fixed_codes[1]
+  end
+  if p eq 6
+    let trial = fixed_codes[2]
+  end
+  if p eq 7
+    alter vcal dc = 0
+    let trial = cal_code
   end
 
-  * closed loop: the bit stays while the input is still negative; code 16 gives the error
-  * before calibration
-  if p ge 6
+  * closed loop: v(inp) - v(inn) and vref at the end of a code, and the input again 3 us
+  * earlier to show that it had settled
+  if p ge 8
     let t_early = t_read - 3e-6
     let dx = 1e9
     let de = 1e9
@@ -119,87 +147,114 @@ while p lt 11
     if moved gt walk_settle_mv
       let walk_settle_mv = moved
     end
-    let loop_codes[p - 6] = trial
-    let loop_inputs[p - 6] = dx
-    let loop_vrefs[p - 6] = vx
-    if p eq 6
-      let precal_v = vx
-    end
-    if dx lt 0
-      let null_code = trial
-    end
-    let bit = floor(bit/2)
-    let trial = null_code + bit
-    if p eq 10
-      let trial = cal_code
+    let loop_codes[p - 8] = trial
+    let loop_inputs[p - 8] = dx
+    let loop_vrefs[p - 8] = vx
+  end
+
+  * the calibration code's neighbour toward the null, then code 16 or, when one of the two is
+  * 16, the other neighbour
+  if p eq 8
+    let trial = cal_code + 1 - 2*(dx ge 0)
+    let trial = trial + 2*(trial lt 0) - 2*(trial gt 31)
+  end
+  if p eq 9
+    let trial = 16
+    if cal_code eq 16 or loop_codes[1] eq 16
+      let trial = 2*cal_code - loop_codes[1]
+      let trial = trial + 3*(trial lt 0) - 3*(trial gt 31)
     end
   end
 
   * the next code on the trim sources, at dvdd's level
-  let b4 = dvdd_here*floor(trial/16)
-  let b3 = dvdd_here*(floor(trial/8) - 2*floor(trial/16))
-  let b2 = dvdd_here*(floor(trial/4) - 2*floor(trial/8))
-  let b1 = dvdd_here*(floor(trial/2) - 2*floor(trial/4))
-  let b0 = dvdd_here*(trial - 2*floor(trial/2))
-  alter vt4 dc = $&b4
-  alter vt3 dc = $&b3
-  alter vt2 dc = $&b2
-  alter vt1 dc = $&b1
-  alter vt0 dc = $&b0
-  delete all
   if p lt 10
-    let t_stop = pauses[p + 1]
-    stop when time > $&t_stop
+    let b4 = dvdd_here*floor(trial/16)
+    let b3 = dvdd_here*(floor(trial/8) - 2*floor(trial/16))
+    let b2 = dvdd_here*(floor(trial/4) - 2*floor(trial/8))
+    let b1 = dvdd_here*(floor(trial/2) - 2*floor(trial/4))
+    let b0 = dvdd_here*(trial - 2*floor(trial/2))
+    alter vt4 dc = $&b4
+    alter vt3 dc = $&b3
+    alter vt2 dc = $&b2
+    alter vt1 dc = $&b1
+    alter vt0 dc = $&b0
+    delete all
+    if p lt 9
+      let t_stop = pauses[p + 1]
+      stop when time > $&t_stop
+    end
+    resume
   end
-  resume
   let p = p + 1
 end
 
-let t_end = time[length(time) - 1]
-if t_end lt t_last
-  echo "error: the transient stopped at $&t_end s"
-  quit 1
-end
-
-* the closed loop at the calibration-state code
-let t_read = t_last - 0.1e-6
-let t_early = t_read - 3e-6
-let dx = 1e9
-let de = 1e9
-let vx = 1e9
-let diff = v(xdut.xbody.inp) - v(xdut.xbody.inn)
-meas tran dx find diff at=$&t_read
-meas tran de find diff at=$&t_early
-meas tran vx find v(vref) at=$&t_read
-if dx gt 1e8 or de gt 1e8 or vx gt 1e8
-  echo "error: the closed loop was not read at the calibration-state code"
-  quit 1
-end
-let loop_codes[5] = cal_code
-let loop_inputs[5] = dx
-let loop_vrefs[5] = vx
-let moved = abs(dx - de)*1e3
-if moved gt walk_settle_mv
-  let walk_settle_mv = moved
-end
 echo "walk_settle_mv = $&walk_settle_mv"
 if walk_settle_mv gt 0.005
   echo "error: the amplifier input moved by $&walk_settle_mv mV in the last 3 us of a code"
   quit 1
 end
 
-let precal_error_mv = (precal_v - 1.22)*1e3
-let cal_dc_error_mv = (vx - 1.22)*1e3
+* the closed loop's null, the highest code whose input is negative: found from the calibration
+* code and its neighbour when the input changes sign between them, otherwise from a straight
+* line through the three codes
+let null_code = -1
+let first = loop_inputs[0]
+let second = loop_inputs[1]
+if first lt 0 and (second ge 0 or cal_code eq 31)
+  let null_code = cal_code
+end
+if first ge 0 and (second lt 0 or cal_code eq 0)
+  let null_code = loop_codes[1]*(cal_code gt 0)
+end
+if null_code lt 0
+  let mean_code = mean(loop_codes)
+  let mean_input = mean(loop_inputs)
+  let slope = mean((loop_codes - mean_code)*(loop_inputs - mean_input))/mean((loop_codes - mean_code)*(loop_codes - mean_code))
+  if slope le 0
+    echo "error: the closed-loop input does not rise with the code"
+    quit 1
+  end
+  let null_code = floor(mean_code - mean_input/slope)
+  let null_code = null_code*(null_code ge 0)*(null_code le 31) + 31*(null_code gt 31)
+end
+
+let k16 = 0
+let k = 0
+while k lt 3
+  if loop_codes[k] eq 16
+    let k16 = k
+  end
+  let k = k + 1
+end
+if loop_codes[k16] ne 16
+  echo "error: the closed loop was not read at code 16"
+  quit 1
+end
+if vecmax(fixed_x) gt 1e8
+  echo "error: the first stage was not read at a fixed code"
+  quit 1
+end
+
+let precal_error_mv = (loop_vrefs[k16] - 1.22)*1e3
+let cal_dc_error_mv = (loop_vrefs[0] - 1.22)*1e3
 let code_difference = cal_code - null_code
-echo "precal_error_mv = $&precal_error_mv"
 echo "cal_code = $&cal_code"
+echo "precal_error_mv = $&precal_error_mv"
 echo "cal_dc_error_mv = $&cal_dc_error_mv"
 echo "null_code = $&null_code"
 echo "code_difference = $&code_difference"
 
-* the closed-loop readings, in the order of the codes, for the model
+* the first stage at the fixed codes and the closed loop at its three codes, for the model
 let k = 0
-while k lt 6
+while k lt 3
+  let code_here = fixed_codes[k]
+  let x_here = fixed_x[k]
+  echo "fixed_code_$&k = $&code_here"
+  echo "fixed_x_v_$&k = $&x_here"
+  let k = k + 1
+end
+let k = 0
+while k lt 3
   let code_here = loop_codes[k]
   let input_here = loop_inputs[k]*1e3
   let vref_here = loop_vrefs[k]

@@ -57,20 +57,68 @@ proc slope {xs ys} {
     return [expr {$sxy / $sxx}]
 }
 
-# the model's inputs from the sample's closed-loop readings: the trim step from the input
-# against the code, the offset with the dac balanced, and the calibration-state offset one
-# code_difference of steps away from the closed loop's
+# the second stage trips where the first stage's output d2 - d1 reaches trip_x_v, and near
+# the trip that output rises design_gain_v a code; both from the calibration-state transfer of
+# the sample without mismatch at tt (doc/notes/calmodel.md). readings outside the window are
+# compressed by the first stage's swing and serve only to bracket the trip
+set trip_x_v 0.077
+set design_gain_v 0.0705
+set window_low_v -0.8
+set window_high_v 0.3
+
+proc in_window {x} {
+    global window_low_v window_high_v
+    return [expr {$x >= $window_low_v && $x <= $window_high_v}]
+}
+
+# the continuous code at which the comparator trips, from the first stage's output at the fixed
+# codes: between the two readings that bracket the trip level when both lie in the window,
+# otherwise from the reading in the window nearest the trip with the design gain
+proc trip_code {codes outputs} {
+    global trip_x_v design_gain_v
+    set points [lsort -real -index 0 [lmap code $codes x $outputs {list $code $x}]]
+    for {set k 1} {$k < [llength $points]} {incr k} {
+        lassign [lindex $points [expr {$k - 1}]] code_low x_low
+        lassign [lindex $points $k] code_high x_high
+        if {$code_high == $code_low || !($x_high > $x_low)} {
+            error "the first stage's output does not rise with the code ($code_low: $x_low V, $code_high: $x_high V)"
+        }
+        if {$x_low <= $trip_x_v && $trip_x_v <= $x_high && [in_window $x_low] && [in_window $x_high]} {
+            return [expr {$code_low + ($trip_x_v - $x_low)*($code_high - $code_low)/($x_high - $x_low)}]
+        }
+    }
+    set nearest {}
+    foreach point $points {
+        lassign $point code x
+        if {[in_window $x] && ($nearest eq "" || abs($x - $trip_x_v) < abs([lindex $nearest 1] - $trip_x_v))} {
+            set nearest $point
+        }
+    }
+    if {$nearest eq ""} {
+        error "no reading of the first stage lies in its window"
+    }
+    lassign $nearest code x
+    return [expr {$code + ($trip_x_v - $x)/$design_gain_v}]
+}
+
+# the model's inputs from the sample's readings: the trim step from the closed-loop input
+# against the code, the closed-loop offset with the dac balanced, and the calibration-state
+# offset from the trip code, where the trim cancels it
 proc model_inputs {figures} {
     set codes {}
     set inputs {}
     set vrefs {}
-    for {set k 0} {$k < 6} {incr k} {
+    for {set k 0} {[dict exists $figures loop_code_$k]} {incr k} {
         lappend codes [figure $figures loop_code_$k]
         lappend inputs [expr {[figure $figures loop_input_mv_$k] * 1e-3}]
         lappend vrefs [figure $figures loop_vref_v_$k]
     }
-    if {[lindex $codes 0] != 16} {
-        error "the first closed-loop code is [lindex $codes 0], not 16"
+    if {[llength $codes] < 2} {
+        error "fewer than two closed-loop points"
+    }
+    set at16 [lsearch -exact -real $codes 16]
+    if {$at16 < 0} {
+        error "the closed loop was not read at code 16"
     }
     set step [slope $codes $inputs]
     if {!($step > 0)} {
@@ -80,15 +128,24 @@ proc model_inputs {figures} {
     if {!($weight < 0)} {
         error "vref does not fall as the closed-loop input rises (weight $weight)"
     }
-    set difference [figure $figures code_difference]
-    set balanced [expr {[lindex $inputs 0] - 0.5*$step}]
+
+    set fixed_codes {}
+    set fixed_outputs {}
+    for {set k 0} {$k < 3} {incr k} {
+        lappend fixed_codes [figure $figures fixed_code_$k]
+        lappend fixed_outputs [figure $figures fixed_x_v_$k]
+    }
+    set trip [trip_code $fixed_codes $fixed_outputs]
+    set closed [expr {[lindex $inputs $at16] - 0.5*$step}]
+    set calibrating [expr {-($trip - 15.5)*$step}]
     set inputs_of [dict create \
         step_v $step \
         weight $weight \
-        loop_input_v [lindex $inputs 0] \
-        loop_vref_v [lindex $vrefs 0] \
-        vos_v [expr {$balanced - $difference*$step}] \
-        vos_shift_v [expr {$difference*$step}]]
+        trip_code $trip \
+        loop_input_v [lindex $inputs $at16] \
+        loop_vref_v [lindex $vrefs $at16] \
+        vos_v $calibrating \
+        vos_shift_v [expr {$closed - $calibrating}]]
     return $inputs_of
 }
 
@@ -150,12 +207,16 @@ proc main {root arguments} {
     set results [run_model $root $work $inputs]
 
     set difference [expr {[dict get $results cal_error_mv] - [figure $figures cal_dc_error_mv]}]
+    set codes [expr {[dict get $results model_code] - [figure $figures cal_code]}]
     puts [string trim $text]
     puts "step_mv = [format %.6f [expr {[dict get $inputs step_v] * 1e3}]]"
     puts "weight = [format %.6f [dict get $inputs weight]]"
+    puts "trip_code = [format %.4f [dict get $inputs trip_code]]"
+    puts "offset_cal_mv = [format %.6f [expr {[dict get $inputs vos_v] * 1e3}]]"
     dict for {name value} $results {
         puts "$name = $value"
     }
+    puts "model_code_difference = $codes"
     puts "cal_model_difference_mv = [format %.6f $difference]"
 }
 

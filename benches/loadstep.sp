@@ -1,6 +1,6 @@
 dryref load step on vref, logic idle
 .include circuits/dryref.sp
-.options method=gear reltol=1e-4 itl1=1000 itl4=200 chgtol=1e-16
+.options klu method=gear reltol=1e-4 itl1=1000 itl4=200 chgtol=1e-16
 .param istep=2u
 
 * closed loop, code 16, clock parked, logic inputs through 1 kohm
@@ -24,17 +24,18 @@ rclk clks clk 1k
 xdut avdd dvdd 0 vref clk cal trim4 trim3 trim2 trim1 trim0 cmp ready dryref
 xcload vref 0 cap_cmim w=57.7u l=57.7u
 
-* load current on vref, 10 ns edges, on at 100 us and off at 140 us
-iload vref 0 pwl(0 0 100u 0 100.01u {istep} 140u {istep} 140.01u 0)
+* load current on vref, 10 ns edges, on at 40 us and off at 80 us; vref is within 1 uV of its
+* level 20 us after the ramp
+iload vref 0 pwl(0 0 40u 0 40.01u {istep} 80u {istep} 80.01u 0)
 
 * the deviation from the level at the end of each edge's window: its largest extreme, the
 * opposite peak that follows it as a share of that extreme, and the time to stay within
 * 0.1 mV of the level
 .control
 save v(vref)
-tran 10n 180u 0 10n uic
+tran 10n 120u 0 10n uic
 let t_end = time[length(time) - 1]
-if t_end lt 179.9e-6
+if t_end lt 119.9e-6
   echo "error: the transient stopped at $&t_end s"
   quit 1
 end
@@ -43,7 +44,7 @@ let index = vector(length(time))
 let ring_ratio = 0
 let peak_dev_mv = 0
 let load_settle_us = 0
-foreach edge 100e-6 140e-6
+foreach edge 40e-6 80e-6
   let t_edge = $edge
   let t_stop = t_edge + 40e-6
   let t_before = t_edge - 5e-6

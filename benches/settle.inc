@@ -15,6 +15,16 @@ wrdata settle_curve.txt v(vref) v(avdd) v(done)
 let t_avg = t_end - 20e-6
 let t_idle = t_end - 50e-6
 meas tran vref_v avg v(vref) from=$&t_avg to=$&t_end
+
+* the run must outlast the settling: a reference that still moves over the last 20 us has no
+* final value
+meas tran vref_end_max max v(vref) from=$&t_avg to=$&t_end
+meas tran vref_end_min min v(vref) from=$&t_avg to=$&t_end
+let end_drift_mv = (vref_end_max - vref_end_min)*1e3
+if end_drift_mv gt 0.1
+  echo "error: vref still moved by $&end_drift_mv mV over the last 20 us"
+  quit 1
+end
 meas tran iavdd_avg avg i(vavdd) from=$&t_idle to=$&t_end
 let iavdd_ua = -iavdd_avg*1e6
 let half = dvdd_v/2
@@ -53,6 +63,7 @@ meas tran vcm_cal_v find v(xdut.xbody.inp) at=$&t_last
 let vcm_v = v(xdut.xbody.inp)[n-1]
 
 echo "vref_v = $&vref_v"
+echo "end_drift_mv = $&end_drift_mv"
 echo "$settle_name = $&settle_us"
 echo "iavdd_ua = $&iavdd_ua"
 echo "code = $&code"

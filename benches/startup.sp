@@ -2,7 +2,7 @@ dryref start-up, 1 ms avdd ramp after dvdd
 .include circuits/dryref.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include benches/dryref_cal_logic.inc
-.options method=gear reltol=1e-4 itl4=200 chgtol=1e-16
+.options klu method=gear reltol=1e-4 itl4=200 chgtol=1e-16
 
 * dvdd first, then avdd over 1 ms
 vdvdd dvdd 0 pwl(0 0 10u {dvdd})
@@ -23,8 +23,8 @@ xcload vref 0 cap_cmim w=57.7u l=57.7u
 .control
 save v(vref) v(avdd) v(done) v(dvdd) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vavdd) v(xdut.xbody.c1) v(xdut.xbody.e1) v(xdut.xbody.c2) v(xdut.xbody.e2) v(xdut.xbody.inp)
 save v(xdut.xbody.xbias.base) v(xdut.xbody.xbias.qc) v(xdut.xbody.xbias.emit) v(xdut.xbody.xbias.qc3)
-tran 100n 1300u 0 500n
-let t_stop = 1300e-6
+tran 100n 1100u 0 500n
+let t_stop = 1100e-6
 let t_ref = 1010u
 set settle_name = startup_us
 .endc

@@ -1,10 +1,11 @@
 dryref temperature coefficient, trim frozen at the 27 C code
 .include circuits/dryref.sp
-.options method=gear reltol=1e-4 itl1=1000 itl4=200 chgtol=1e-16
+.options klu method=gear reltol=1e-4 itl1=1000 itl4=200 chgtol=1e-16
 .param code=16 calon=1 search=1 tr=10n
 
-* supplies: dc for the closed loop, a 20 us ramp for the transients, which start from rest and
-* keep their step under 10 ns: longer steps stalled ngspice in an npn13g2 during the ramp at -40 C
+* supplies: dc for the closed loop, a 20 us ramp for the calibration-state transient, which
+* starts from rest at 27 C. benches/retry.tcl takes its step limit from a list, because the bias
+* block's xq3 can stall ngspice during the ramp at one limit and not at another
 vavdd avdd 0 dc {vdd} pwl(0 0 20u {vdd})
 vdvdd dvdd 0 dc {dvdd} pwl(0 0 20u {dvdd})
 vcal cals 0 {dvdd*calon}
@@ -59,7 +60,7 @@ option temp = 27
 compose pauses values 40e-6 50e-6 60e-6 70e-6 80e-6 90e-6
 let trial = 16
 let bit = 16
-set max_step = 10n
+set max_step = 50n
 let t_stop = pauses[0]
 stop when time > $&t_stop
 tran 20n 90.1u 0 $max_step uic

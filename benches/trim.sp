@@ -1,10 +1,10 @@
 dryref trim sweep, closed loop
 .include circuits/dryref.sp
-.options method=gear reltol=1e-4 itl4=200 chgtol=1e-16
+.options klu method=gear reltol=1e-4 itl4=200 chgtol=1e-16
 
-* the trim bits count from 0 to 31, one code every 10 us after a 60 us start at code 0,
+* the trim bits count from 0 to 31, one code every 8 us after a 40 us start at code 0,
 * at dvdd levels with 10 ns edges through 1 kohm; bit k is a pulse of period 2**(k+1) codes
-.param t0=60u tc=10u tr=10n
+.param t0=40u tc=8u tr=10n
 * supplies ramp over 10 us and the run starts from rest (uic): the closed-loop operating point
 * of the whole circuit does not always converge, and the circuit starts itself well before t0
 vavdd avdd 0 pwl(0 0 10u {vdd})
@@ -33,7 +33,7 @@ save v(xdut.xbody.inp) v(xdut.xbody.inn) v(vref)
 * bias block's xq3 during the ramp at ss, -40 c and 3.6 v, where 20 ns ran through; the bench
 * runs through benches/retry.tcl, which sets max_step from its list
 set max_step = 50n
-tran 20n 385u 0 $max_step uic
+tran 20n 297u 0 $max_step uic
 let diff = v(xdut.xbody.inp) - v(xdut.xbody.inn)
 * each reading overwrites a sentinel; a reading that fails (a run cut short) leaves it, and
 * the run stops below
@@ -42,7 +42,7 @@ let early = vector(32)*0 + 1e9
 let vrefs = vector(32)*0 + 1e9
 let c = 0
 while c lt 32
-  let tend = 60e-6 + (c + 1)*10e-6 - 0.1e-6
+  let tend = 40e-6 + (c + 1)*8e-6 - 0.1e-6
   let tearly = tend - 3e-6
   let dx = 1e9
   let de = 1e9

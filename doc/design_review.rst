@@ -21,7 +21,7 @@ The plan was reviewed for faults before design work started. The table keeps eac
      - Miller capacitance returned to the first-stage output ties the second stage's gate to vref, so supply rejection at 10 kHz equals the loop gain.
      - high
      - Cascode Miller through a common-gate device with a quiet, ground-referenced gate.
-     - psrr at the three corners (51.0, 49.8, 52.1 dB) against ugf_hz of the loop bench (6.8, 1.2, 7.5 MHz).
+     - psrr at the three corners (49.0, 47.8 and 49.8 dB at tt, slow_cold and fast_hot) against ugf_hz of the loop bench (0.83, 0.65 and 1.03 MHz), extracted core, check run of commit 1bef697 (doc/notes/ci.md).
    * - DR3
      - The pair compresses the end steps, so a centre step over about 0.778 mV puts the end steps over 0.8 mV.
      - high
@@ -35,7 +35,7 @@ The plan was reviewed for faults before design work started. The table keeps eac
    * - DR5
      - The kit's npn model puts the least-slope sum near 1.04 V.
      - medium
-     - R2/R1 = 8/12 units and Ra/Rb = 6/35 units, from a dc temperature sweep.
+     - R2/R1 = 16/24 half units and Ra/Rb = 14/75 units, from a dc temperature sweep.
      - tc prints vbg_v (1.045 V at tt) and tc_ppm at every corner.
    * - DR6
      - While calibrating, floating collectors reach 1.7 to 1.9 V collector-emitter.
@@ -153,3 +153,27 @@ Cases from the review of the first landed circuit
      - medium
      - R1 and R2 from half units (24 and 16).
      - tc at every corner.
+
+Cases from the review of the specification as built
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - case
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - L17
+     - The accuracy rows decided on a comparator read 9.9 us after each trial code against avdd/2, and the model's calibration-state offset was the closed-loop offset less the transistors' code difference, so the model's search landed on the transistors' code by construction.
+     - medium
+     - calmodel reads each decision where dryref_latch takes it, on the falling clock edge 5 us after the trial code is set. The model takes the calibration-state offset from the first stage's output d2 - d1 at the fixed codes 8, 16 and 24, interpolated to the second stage's trip, and its own search finds the code (doc/notes/calmodel.md).
+     - calmodel, 30 samples at tt, with the own row cal_model_codes (model's code within one of the transistors' code in every sample); ``make cal-mismatch``, the whole circuit with the latch and the logic on ten samples beside calmodel (doc/notes/calmodel.md).
+   * - L18
+     - A whole CI run took about 48 minutes on 8 cores and 270 CPU-minutes, more than a 2-core machine's 120 minutes.
+     - medium
+     - KLU in the transient benches, windows cut to what their rows read (cal, startup, trim, loadstep), calmodel's closed loop read at three codes instead of a second search, tc's calibration-state transient at a 50 ns step limit, and the DAC faults aimed at a block bench (doc/notes/ci.md).
+     - the CI record in doc/notes/ci.md, with wall time, CPU time and CPU-minutes by bench.
+

@@ -116,6 +116,8 @@ if {[dict exists $figures settle_us] && [dict get $figures settle_us] > 1e5} {
 }
 
 # settling: a run that stops before its end must give no figures
+set drifting [string map {"400u 1.2200)" "400u 1.2240)"} $settle_circuit]
+expect_failure settle_still_moving {run_case settle_still_moving $drifting {} $settle_control}
 set short [string map {"tran 100n 400u" "tran 100n 200u"} $settle_circuit]
 expect_failure settle_cut_short {run_case settle_cut_short $short {} $settle_control}
 
@@ -248,7 +250,7 @@ check loadstep_damped $figures ring_ratio 0 0.001
 # load step: a missing node or a short run must stop it
 set broken [string map {"vref vref 0" "vref vother 0"} $step_circuit]
 expect_failure loadstep_missing_vref {run_case loadstep_missing_vref $broken {} $step_control}
-set short [string map {"tran 10n 180u" "tran 10n 150u"} $step_control]
+set short [string map {"tran 10n 120u" "tran 10n 100u"} $step_control]
 expect_failure loadstep_run_short {run_case loadstep_run_short $step_circuit {} $short}
 
 # trim: the largest step and the smaller span, with the odd step at either end
@@ -270,7 +272,7 @@ check trim_flat $figures step_min_mv 0.78 0.0005
 expect_failure trim_unsettled {run_case trim_unsettled $trim_circuit {tau 3u} $trim_control}
 set broken [string map {"rlag ideal inn 1k" "rlag ideal other 1k" "clag inn 0" "clag other 0"} $trim_circuit]
 expect_failure trim_missing_inn {run_case trim_missing_inn $broken {} $trim_control}
-set short [string map {"tran 20n 385u" "tran 20n 240u"} $trim_control]
+set short [string map {"tran 20n 297u" "tran 20n 200u"} $trim_control]
 expect_failure trim_run_short {run_case trim_run_short $trim_circuit {} $short}
 
 # temperature coefficient: search result, box and vce peak
@@ -305,7 +307,8 @@ if {[regexp -line {^tc_ppm} [read_file [file join $work tc_cold_fails run.log]]]
     incr passed
 }
 
-# calibration on transistors: both searches, both orders, the ends, and refused runs
+# calibration on transistors: the decisions, the fixed codes and the closed-loop null, in both
+# orders of trip and null, at the ends, and refused runs
 set calmodel_circuit [read_file [file join $cases calmodel_known.cir]]
 set calmodel_control [control_of [file join $root benches calmodel.sp]]
 set figures [run_case calmodel_high_trip $calmodel_circuit {} $calmodel_control]
@@ -314,30 +317,112 @@ check calmodel_high_trip $figures null_code 11 0
 check calmodel_high_trip $figures code_difference 8 0
 check calmodel_high_trip $figures precal_error_mv 3.4 0.0005
 check calmodel_high_trip $figures cal_dc_error_mv 1.0 0.0005
-check calmodel_high_trip $figures loop_code_1 8 0
-check calmodel_high_trip $figures loop_input_mv_1 -1.75 0.0005
-check calmodel_high_trip $figures loop_vref_v_1 1.2298 1e-6
-check calmodel_high_trip $figures loop_code_5 19 0
-check calmodel_high_trip $figures loop_input_mv_5 3.75 0.0005
-check calmodel_high_trip $figures loop_vref_v_5 1.221 1e-6
+check calmodel_high_trip $figures fixed_code_0 16 0
+check calmodel_high_trip $figures fixed_x_v_0 [expr {0.077 - 3.5*0.0705}] 1e-5
+check calmodel_high_trip $figures fixed_code_1 8 0
+check calmodel_high_trip $figures fixed_x_v_1 [expr {0.077 - 11.5*0.0705}] 1e-5
+check calmodel_high_trip $figures fixed_code_2 24 0
+check calmodel_high_trip $figures fixed_x_v_2 [expr {0.077 + 4.5*0.0705}] 1e-5
+check calmodel_high_trip $figures loop_code_0 19 0
+check calmodel_high_trip $figures loop_input_mv_0 3.75 0.0005
+check calmodel_high_trip $figures loop_vref_v_0 1.221 1e-6
+check calmodel_high_trip $figures loop_code_1 18 0
+check calmodel_high_trip $figures loop_input_mv_1 3.25 0.0005
+check calmodel_high_trip $figures loop_code_2 16 0
+check calmodel_high_trip $figures loop_vref_v_2 1.2234 1e-6
 set figures [run_case calmodel_low_trip $calmodel_circuit {trip 8.5 null 22.5} $calmodel_control]
 check calmodel_low_trip $figures cal_code 8 0
 check calmodel_low_trip $figures null_code 22 0
 check calmodel_low_trip $figures code_difference -14 0
 check calmodel_low_trip $figures cal_dc_error_mv 9.8 0.0005
+check calmodel_low_trip $figures loop_code_1 9 0
+check calmodel_low_trip $figures fixed_x_v_1 [expr {0.077 - 0.5*0.0705}] 1e-5
 set figures [run_case calmodel_ends $calmodel_circuit {trip 40 null -1} $calmodel_control]
 check calmodel_ends $figures cal_code 31 0
 check calmodel_ends $figures null_code 0 0
 check calmodel_ends $figures cal_dc_error_mv -8.6 0.0005
+set figures [run_case calmodel_top $calmodel_circuit {trip -1 null 40} $calmodel_control]
+check calmodel_top $figures cal_code 0 0
+check calmodel_top $figures null_code 31 0
+check calmodel_top $figures code_difference -31 0
+
+# the null next to the calibration code, on either side, from the sign change between the code
+# and its neighbour; at code 16 the third code is the other neighbour
+set figures [run_case calmodel_null_same $calmodel_circuit {trip 12.5 null 12.5} $calmodel_control]
+check calmodel_null_same $figures cal_code 12 0
+check calmodel_null_same $figures null_code 12 0
+check calmodel_null_same $figures loop_code_1 13 0
+set figures [run_case calmodel_null_below $calmodel_circuit {trip 13.5 null 12.5} $calmodel_control]
+check calmodel_null_below $figures cal_code 13 0
+check calmodel_null_below $figures null_code 12 0
+check calmodel_null_below $figures code_difference 1 0
+set figures [run_case calmodel_at_16 $calmodel_circuit {trip 16.5 null 16.5} $calmodel_control]
+check calmodel_at_16 $figures cal_code 16 0
+check calmodel_at_16 $figures null_code 16 0
+check calmodel_at_16 $figures loop_code_1 17 0
+check calmodel_at_16 $figures loop_code_2 15 0
+check calmodel_at_16 $figures precal_error_mv 3.4 0.0005
+
 expect_failure calmodel_unsettled {run_case calmodel_unsettled $calmodel_circuit {tau 3u} $calmodel_control}
-set broken [string map {"rlag ideal inn 1k" "rlag ideal other 1k" "clag inn 0" "clag other 0"} $calmodel_circuit]
-expect_failure calmodel_missing_inn {run_case calmodel_missing_inn $broken {} $calmodel_control}
+set broken [string map {"bd2 d2 0" "bd2 other 0"} $calmodel_circuit]
+expect_failure calmodel_missing_d2 {run_case calmodel_missing_d2 $broken {} $calmodel_control}
 set broken [string map {"bout out 0" "bout other 0"} $calmodel_circuit]
 expect_failure calmodel_missing_out {run_case calmodel_missing_out $broken {} $calmodel_control}
 set broken [string map {"vdvdd dvdd 0" "vdvdd other 0"} $calmodel_circuit]
 expect_failure calmodel_missing_dvdd {run_case calmodel_missing_dvdd $broken {} $calmodel_control}
-set short [string map {"tran 20n 198.1u" "tran 20n 175u"} $calmodel_control]
+set broken [string map {"rlag ideal inn 1k" "rlag ideal other 1k" "clag inn 0" "clag other 0"} $calmodel_circuit]
+expect_failure calmodel_missing_inn {run_case calmodel_missing_inn $broken {} $calmodel_control}
+set falling [string map {"2.3 - (1 - v(calon))" "2.3 + (1 - v(calon))"} $calmodel_circuit]
+expect_failure calmodel_input_falls {run_case calmodel_input_falls $falling {} $calmodel_control}
+set short [string map {"tran 20n 141.1u" "tran 20n 120u"} $calmodel_control]
 expect_failure calmodel_run_short {run_case calmodel_run_short $calmodel_circuit {} $short}
+
+# trim DAC: bit weights, the code 15 to 16 step and the steering sign from known bit currents
+set dac_circuit [read_file [file join $cases dac_known.cir]]
+set dac_control [control_of [file join $root benches dac.sp]]
+set figures [run_case dac_binary $dac_circuit {} $dac_control]
+check dac_binary $figures diff_code_0_na -310 0.01
+check dac_binary $figures diff_code_8_na -150 0.01
+check dac_binary $figures diff_code_16_na 10 0.01
+check dac_binary $figures bit_1_units 2 1e-4
+check dac_binary $figures bit_4_units 16 1e-4
+check dac_binary $figures unit_na 10 1e-3
+check dac_binary $figures msb_step_units 1 1e-4
+check dac_binary $figures weight_error_pct 0 1e-3
+check dac_binary $figures steer_sign 1 0
+set figures [run_case dac_msb_short $dac_circuit {w4 8} $dac_control]
+check dac_msb_short $figures bit_4_units 8 1e-4
+check dac_msb_short $figures msb_step_units -7 1e-4
+check dac_msb_short $figures weight_error_pct 50 1e-3
+check dac_msb_short $figures diff_code_15_na 70 0.01
+check dac_msb_short $figures diff_code_16_na -70 0.01
+check dac_msb_short $figures steer_sign 1 0
+set figures [run_case dac_uneven $dac_circuit {unit 20n w2 4.4} $dac_control]
+check dac_uneven $figures bit_2_units 4.4 1e-4
+check dac_uneven $figures weight_error_pct 10 1e-3
+check dac_uneven $figures msb_step_units 0.6 1e-4
+check dac_uneven $figures unit_na 20 1e-3
+check dac_uneven $figures diff_code_4_na -452 0.01
+
+# trim DAC: every bit reversed, then bit 3 alone
+set figures [run_case dac_swapped $dac_circuit {swap 1} $dac_control]
+check dac_swapped $figures steer_sign -1 0
+check dac_swapped $figures unit_na -10 1e-3
+check dac_swapped $figures diff_code_0_na 310 0.01
+check dac_swapped $figures bit_3_units 8 1e-4
+check dac_swapped $figures msb_step_units 1 1e-4
+set figures [run_case dac_bit3_reversed $dac_circuit {w3 -8} $dac_control]
+check dac_bit3_reversed $figures steer_sign -1 0
+check dac_bit3_reversed $figures bit_3_units -8 1e-4
+
+# trim DAC: a reading still moving, a bias that moved during the walk, a missing source and a
+# short run must stop it
+expect_failure dac_unsettled {run_case dac_unsettled $dac_circuit {tau 0.3u} $dac_control}
+expect_failure dac_bias_moved {run_case dac_bias_moved $dac_circuit {shift 1n} $dac_control}
+set broken [string map {"vd2 d2 0 0" "vsense d2 0 0"} $dac_circuit]
+expect_failure dac_missing_d2 {run_case dac_missing_d2 $broken {} $dac_control}
+set short [string map {"tran 0.1u 56u" "tran 0.1u 50u"} $dac_control]
+expect_failure dac_run_short {run_case dac_run_short $dac_circuit {} $short}
 
 puts "measure: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

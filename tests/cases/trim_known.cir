@@ -2,7 +2,7 @@ trim measurement, known trip points
 * the bits count as in benches/trim.sp; trip(code) = 0.78 mV per code about 15.5, plus {bump} mV
 * on code 0 (low=1) or code 31 (low=0); inn reaches its value through a lag of {tau}
 .param bump=0.03 low=1 tau=0.1u
-.param t0=60u tc=10u tr=10n
+.param t0=40u tc=8u tr=10n
 vt0 trim0 0 pulse(0 1.2 {t0+tc} {tr} {tr} {tc-tr} {2*tc})
 vt1 trim1 0 pulse(0 1.2 {t0+2*tc} {tr} {tr} {2*tc-tr} {4*tc})
 vt2 trim2 0 pulse(0 1.2 {t0+4*tc} {tr} {tr} {4*tc-tr} {8*tc})
