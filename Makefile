@@ -16,7 +16,7 @@ COSIM_PARAM := $(RTL_OUT)/dryref_cal_cosim.param
 LOGIC_VVP   := $(LOGIC_OUT)/dryref_cal_tb.vvp
 OSDI_DIR    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 
-.PHONY: all rtl layout layout-png test-logic test-logic-model test-calmodel test-modeltc test-flow test-cosim test-measure test-retry test-rules test signoff cal cal-mismatch mismatch-qpair netlists crossings noise plots
+.PHONY: all rtl layout layout-png test-logic test-logic-model test-calmodel test-modeltc test-flow test-cosim test-measure test-retry test-rules test signoff cal cal-mismatch cal-transfer mismatch-qpair netlists crossings noise plots
 
 all: rtl
 
@@ -116,6 +116,11 @@ cal: rtl layout
 cal-mismatch: rtl layout
 	signoff sim signoff/dryref.toml cal --corner tt --samples 10 --out build/cal-mismatch
 	signoff sim signoff/dryref.toml calmodel --corner tt --samples 10 --out build/cal-mismatch-model
+
+# the first stage's transfer while calibrating, without mismatch at tt: the trip level and the
+# slope that calmodel's model half takes as design values
+cal-transfer: rtl layout
+	signoff sim signoff/dryref.toml cal_transfer --corner tt --out build/cal-transfer
 
 # mismatch of the npn arrays alone, sigma of vbg over 30 samples
 mismatch-qpair:

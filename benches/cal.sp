@@ -23,7 +23,10 @@ xcload vref 0 cap_cmim w=57.7u l=57.7u
 .control
 save v(vref) v(avdd) v(done) v(dvdd) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vavdd) v(xdut.xbody.c1) v(xdut.xbody.e1) v(xdut.xbody.c2) v(xdut.xbody.e2) v(xdut.xbody.inp)
 save v(xdut.xbody.xbias.base) v(xdut.xbody.xbias.qc) v(xdut.xbody.xbias.emit) v(xdut.xbody.xbias.qc3)
-tran 20n 170u 0 100n
+* benches/retry.tcl sets the step limit and the charge tolerance from its list, and runs the
+* deck again with the next pair when ngspice stalls in an npn13g2
+set max_step = 100n
+tran 20n 170u 0 $max_step
 let t_stop = 170e-6
 let t_ref = 0
 set settle_name = settle_us

@@ -5,11 +5,13 @@ dryref calibration on transistors, one mismatch sample
 * one transient from rest. calibrating, the control block pauses the run at each rising clock
 * edge of the logic's timeline, reads the comparator as dryref_latch samples it on the falling
 * edge 5 us after the trial code was set, and sets the next code on the trim sources. code 16,
-* the reset code, is held from the end of the ramp to the first decision; after the five trials
-* the fixed codes 8 and 24 are held for one period each, so that the first stage's output is
-* read at three codes that do not depend on the search. cal then falls with the calibration
-* code set, and the closed loop is read at that code, at its neighbour on the side of the null
-* and at code 16 (at the other neighbour when one of the two is 16)
+* the reset code, follows dvdd up and is held to the first decision. the first stage's output
+* is read at the end of a period at three fixed codes: 16, the second trial, which is always 8
+* or 24, and the end code of the same half, 0 or 31, held for a period after the fifth trial.
+* the first stage's swing saturates a few codes from its trip, and these three readings leave
+* one within reach of any trip. cal then falls
+* with the calibration code set, and the closed loop is read at that code, at its neighbour on
+* the side of the null and at code 16 (at the other neighbour when one of the two is 16)
 vavdd avdd 0 pwl(0 0 20u {vdd})
 vdvdd dvdd 0 pwl(0 0 20u {dvdd})
 vcal cals 0 {dvdd}
@@ -18,8 +20,9 @@ ccal cal 0 10p
 
 * trim sources, set by the control block. a set code is a step of the source; 1k and 10 pF
 * make it an edge of 10 ns time constant, which ngspice follows (a bare step stalled the bias
-* block's xq3 in the first step after it)
-vt4 t4s 0 0
+* block's xq3 in the first step after it). bit 4 rides on a copy of the dvdd ramp
+vt4 t4s t4r 0
+vt4r t4r 0 pwl(0 0 20u {dvdd})
 vt3 t3s 0 0
 vt2 t2s 0 0
 vt1 t1s 0 0
@@ -44,31 +47,29 @@ save v(avdd) v(dvdd) v(vref) v(xdut.xbody.out) v(xdut.xbody.d1) v(xdut.xbody.d2)
 let cal_code = 0
 let trial = 16
 let bit = 16
-let fixed_codes = vector(3)
-let fixed_codes[0] = 16
-let fixed_codes[1] = 8
-let fixed_codes[2] = 24
+let fixed_codes = vector(3)*0 + 16
 let fixed_x = vector(3)*0 + 1e9
 let loop_codes = vector(3)*0 - 1
 let loop_inputs = vector(3)*0 + 1e9
 let loop_vrefs = vector(3)*0 + 1e9
 let walk_settle_mv = 0
+let first_kept = 0
 
-* pauses: the end of the ramp, each rising edge from the second trial on, the edges that end
-* the fixed codes (cal falls at the second), then the ends of the first two closed-loop codes
-compose pauses values 20e-6 50e-6 60e-6 70e-6 80e-6 90e-6 100e-6 110e-6 125e-6 133e-6
-let t_last = 141e-6
+* pauses: each rising edge from the second trial on, the edge that ends the end code
+* and hands over, then the ends of the first two closed-loop codes
+compose pauses values 50e-6 60e-6 70e-6 80e-6 90e-6 100e-6 112e-6 120e-6
+let t_last = 128e-6
 
 * benches/retry.tcl sets the step limit, and runs the deck again with another when ngspice
 * stalls in the bias block's xq3 at zero bias during the ramp
 set max_step = 50n
 let t_stop = pauses[0]
 stop when time > $&t_stop
-tran 20n 141.1u 0 $max_step uic
+tran 20n 128.1u 0 $max_step uic
 let p = 0
-while p lt 11
+while p lt 9
   let t_pause = t_last
-  if p lt 10
+  if p lt 8
     let t_pause = pauses[p]
   end
   let t_now = time[length(time) - 1]
@@ -84,10 +85,10 @@ while p lt 11
     quit 1
   end
 
-  * the first stage's output d2 - d1 at the end of a fixed code: code 16 before the first
-  * trial's edge, which keeps it, then codes 8 and 24
-  if p eq 1 or p eq 6 or p eq 7
-    let t_fixed = t_read - 10e-6*(p eq 1)
+  * the first stage's output d2 - d1 at the end of a period at a fixed code: code 16 before
+  * the first trial's edge, which keeps it, the second trial, and the end code
+  if p eq 0 or p eq 1 or p eq 5
+    let t_fixed = t_read - 10e-6*(p eq 0)
     let high = 1e9
     let low = 1e9
     meas tran high find v(xdut.xbody.d2) at=$&t_fixed
@@ -96,12 +97,14 @@ while p lt 11
       echo "error: the first stage was not read at $&t_fixed s"
       quit 1
     end
-    let fixed_x[(p - 5)*(p gt 1)] = high - low
+    let k = (p gt 0) + (p eq 5)
+    let fixed_codes[k] = trial
+    let fixed_x[k] = high - low
   end
 
   * the decision of the trial set one period ago, as the latch takes it on the falling edge:
   * the bit stays while the comparator is high
-  if p ge 1 and p le 5
+  if p le 4
     let t_fall = t_pause - 5e-6
     let out_here = 1e9
     let avdd_here = 1e9
@@ -114,23 +117,23 @@ while p lt 11
     if out_here gt avdd_here/2
       let cal_code = trial
     end
+    if p eq 0
+      let first_kept = out_here gt avdd_here/2
+    end
     let bit = floor(bit/2)
     let trial = cal_code + bit
   end
+  if p eq 4
+    let trial = 31*first_kept
+  end
   if p eq 5
-    let trial = fixed_codes[1]
-  end
-  if p eq 6
-    let trial = fixed_codes[2]
-  end
-  if p eq 7
     alter vcal dc = 0
     let trial = cal_code
   end
 
   * closed loop: v(inp) - v(inn) and vref at the end of a code, and the input again 3 us
   * earlier to show that it had settled
-  if p ge 8
+  if p ge 6
     let t_early = t_read - 3e-6
     let dx = 1e9
     let de = 1e9
@@ -147,18 +150,18 @@ while p lt 11
     if moved gt walk_settle_mv
       let walk_settle_mv = moved
     end
-    let loop_codes[p - 8] = trial
-    let loop_inputs[p - 8] = dx
-    let loop_vrefs[p - 8] = vx
+    let loop_codes[p - 6] = trial
+    let loop_inputs[p - 6] = dx
+    let loop_vrefs[p - 6] = vx
   end
 
   * the calibration code's neighbour toward the null, then code 16 or, when one of the two is
   * 16, the other neighbour
-  if p eq 8
+  if p eq 6
     let trial = cal_code + 1 - 2*(dx ge 0)
     let trial = trial + 2*(trial lt 0) - 2*(trial gt 31)
   end
-  if p eq 9
+  if p eq 7
     let trial = 16
     if cal_code eq 16 or loop_codes[1] eq 16
       let trial = 2*cal_code - loop_codes[1]
@@ -166,9 +169,9 @@ while p lt 11
     end
   end
 
-  * the next code on the trim sources, at dvdd's level
-  if p lt 10
-    let b4 = dvdd_here*floor(trial/16)
+  * the next code on the trim sources, at dvdd's level; bit 4's source sits on the dvdd ramp
+  if p lt 8
+    let b4 = dvdd_here*(floor(trial/16) - 1)
     let b3 = dvdd_here*(floor(trial/8) - 2*floor(trial/16))
     let b2 = dvdd_here*(floor(trial/4) - 2*floor(trial/8))
     let b1 = dvdd_here*(floor(trial/2) - 2*floor(trial/4))
@@ -179,7 +182,7 @@ while p lt 11
     alter vt1 dc = $&b1
     alter vt0 dc = $&b0
     delete all
-    if p lt 9
+    if p lt 7
       let t_stop = pauses[p + 1]
       stop when time > $&t_stop
     end

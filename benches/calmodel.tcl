@@ -57,12 +57,12 @@ proc slope {xs ys} {
     return [expr {$sxy / $sxx}]
 }
 
-# the second stage trips where the first stage's output d2 - d1 reaches trip_x_v, and near
-# the trip that output rises design_gain_v a code; both from the calibration-state transfer of
-# the sample without mismatch at tt (doc/notes/calmodel.md). readings outside the window are
-# compressed by the first stage's swing and serve only to bracket the trip
-set trip_x_v 0.077
-set design_gain_v 0.0705
+# the second stage trips where the first stage's output d2 - d1 reaches trip_x_v, and below
+# the trip that output rises design_gain_v a code; both from make cal-transfer, the
+# calibration-state transfer without mismatch at tt (doc/notes/calmodel.md). readings outside
+# the window are compressed by the first stage's swing and serve only to bracket the trip
+set trip_x_v 0.0768
+set design_gain_v 0.0709
 set window_low_v -0.8
 set window_high_v 0.3
 
@@ -198,7 +198,7 @@ proc main {root arguments} {
         set text [read_text [lindex $arguments 1]]
     } elseif {[llength $arguments] == 0} {
         set text [exec tclsh [file join $root benches retry.tcl] \
-            [file join $root benches calmodel.sp] 50n 20n 35n 2>@stderr]
+            [file join $root benches calmodel.sp] 50n/1e-14 50n/1e-15 50n 20n 35n 2>@stderr]
     } else {
         error "usage: tclsh benches/calmodel.tcl ?-figures FILE?"
     }

@@ -33,7 +33,10 @@ iload vref 0 pwl(0 0 40u 0 40.01u {istep} 80u {istep} 80.01u 0)
 * 0.1 mV of the level
 .control
 save v(vref)
-tran 10n 120u 0 10n uic
+* benches/retry.tcl sets the step limit and the charge tolerance from its list, and runs the
+* deck again with the next pair when ngspice stalls in an npn13g2 during the ramp
+set max_step = 10n
+tran 10n 120u 0 $max_step uic
 let t_end = time[length(time) - 1]
 if t_end lt 119.9e-6
   echo "error: the transient stopped at $&t_end s"

@@ -5,7 +5,8 @@
 # the kit's npn13g2 can stall ngspice ('timestep too small') at one step limit of a transient
 # and not at another. this runs DECK with each limit in turn, set through its line
 # 'set max_step = ...', until one run ends without an error, and prints that run's figures.
-# any other error, or a stall at every limit, fails the run
+# any other error, or a stall at every limit, fails the run. a limit written STEP/CHGTOL also
+# sets chgtol in the deck's .options line for that run
 #
 # with -seed, the deck runs once as it is. when its operating point fails, which the whole
 # circuit's does at some corners from ngspice's own start (the arrays' dummies sit at zero
@@ -30,6 +31,17 @@ proc write_text {path text} {
 # followed by the lines in extra
 proc compose {deck header netlist top step {extra {}}} {
     set text [read_text $deck]
+    set chgtol ""
+    if {[string first / $step] >= 0} {
+        lassign [split $step /] step chgtol
+        if {![regexp {^[0-9.]+([eE][-+]?[0-9]+)?$} $chgtol]} {
+            error "'$chgtol' is not a charge tolerance"
+        }
+        if {[regexp -all -line {^\.options .*\mchgtol=\S+} $text] != 1} {
+            error "$deck has no single .options line with chgtol"
+        }
+        regsub -line {^(\.options .*\m)chgtol=\S+} $text "\\1chgtol=$chgtol" text
+    }
     set include ".include circuits/dryref.sp"
     if {[string first $include $text] < 0} {
         error "$deck does not include circuits/dryref.sp"
@@ -133,6 +145,9 @@ proc main {arguments} {
     if {[llength $arguments] < 2} {
         error "usage: retry.tcl ?-seed STOP? DECK STEP ?STEP ...?"
     }
+    if {$seed ne "" && [string first / [lrange $arguments 1 end]] >= 0} {
+        error "-seed takes step limits without a charge tolerance"
+    }
     set root [file normalize [file join [file dirname [info script]] ..]]
     set deck [file normalize [lindex $arguments 0]]
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
@@ -183,9 +198,14 @@ proc main {arguments} {
         if {$status || [failed $log]} {
             error "ngspice failed with a step limit of $step, see $logfile"
         }
-        set used [string map {n e-9} $step]
+        lassign [split $step /] limit chgtol
+        set used [string map {n e-9} $limit]
         if {$seed eq ""} {
-            print_figures $log $logfile "max_step_used = $used"
+            set lines "max_step_used = $used"
+            if {$chgtol ne ""} {
+                append lines "\nchgtol_used = $chgtol"
+            }
+            print_figures $log $logfile $lines
             return
         }
         set seeds [file join $folder seed.nodeset]

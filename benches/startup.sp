@@ -23,8 +23,11 @@ xcload vref 0 cap_cmim w=57.7u l=57.7u
 .control
 save v(vref) v(avdd) v(done) v(dvdd) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vavdd) v(xdut.xbody.c1) v(xdut.xbody.e1) v(xdut.xbody.c2) v(xdut.xbody.e2) v(xdut.xbody.inp)
 save v(xdut.xbody.xbias.base) v(xdut.xbody.xbias.qc) v(xdut.xbody.xbias.emit) v(xdut.xbody.xbias.qc3)
-tran 100n 1100u 0 500n
-let t_stop = 1100e-6
+* benches/retry.tcl sets the step limit and the charge tolerance from its list, and runs the
+* deck again with the next pair when ngspice stalls in an npn13g2
+set max_step = 500n
+tran 100n 1060u 0 $max_step
+let t_stop = 1060e-6
 let t_ref = 1010u
 set settle_name = startup_us
 .endc

@@ -1,6 +1,6 @@
 dryref temperature coefficient, trim frozen at the 27 C code
 .include circuits/dryref.sp
-.options klu method=gear reltol=1e-4 itl1=1000 itl4=200 chgtol=1e-16
+.options method=gear reltol=1e-4 itl1=1000 itl4=200 chgtol=1e-16
 .param code=16 calon=1 search=1 tr=10n
 
 * supplies: dc for the closed loop, a 20 us ramp for the calibration-state transient, which

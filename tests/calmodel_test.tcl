@@ -54,7 +54,7 @@ proc write_case {name text} {
 
 # figures printed by the bench's control block on the stand-in of tests/cases/calmodel_known.cir:
 # the input rises 0.5 mV a code and vref falls 0.8 mV a code, so the weight is -1.6; the first
-# stage's output rises 70.5 mV a code through the trip level at the trip, 8 codes above the
+# stage's output rises the design slope a code through the trip level at the trip, 8 codes above the
 # closed-loop null (high trip, at 19.5) or 14 codes below it (low trip, at 8.5)
 set high [file join $cases calmodel_figures_high_trip.txt]
 set figures [run_bench $high]
@@ -88,11 +88,15 @@ check inputs_low $inputs vos_shift_v -7.0e-3 1e-9
 
 # the trip code: bracketed by two readings in the window, found by the design gain from the
 # reading nearest the trip, and beyond the highest and the lowest fixed code
-check bracketed [dict create trip_code [trip_code {16 8 24} {-0.2 -0.7 0.2}]] trip_code 21.54 1e-9
-check nearest [dict create trip_code [trip_code {16 8 24} {-0.0640 -0.6280 0.46}]] trip_code 18.0 1e-3
-check above [dict create trip_code [trip_code {16 8 24} {-0.7 -0.85 -0.1345}]] trip_code 27.0 1e-3
-check below [dict create trip_code [trip_code {16 8 24} {0.5 0.1475 0.6}]] trip_code 7.0 1e-3
-check order [dict create trip_code [trip_code {24 16 8} {0.2 -0.2 -0.7}]] trip_code 21.54 1e-9
+set x $trip_x_v
+set g $design_gain_v
+check bracketed [dict create trip_code [trip_code {16 8 24} {-0.2 -0.7 0.2}]] trip_code [expr {16 + ($x + 0.2)/0.4*8}] 1e-9
+check nearest [dict create trip_code [trip_code {16 8 24} {-0.0640 -0.6280 0.46}]] trip_code [expr {16 + ($x + 0.064)/$g}] 1e-9
+check above [dict create trip_code [trip_code {16 8 24} {-0.7 -0.85 -0.1345}]] trip_code [expr {24 + ($x + 0.1345)/$g}] 1e-9
+check below [dict create trip_code [trip_code {16 8 24} {0.5 0.1475 0.6}]] trip_code [expr {8 + ($x - 0.1475)/$g}] 1e-9
+check order [dict create trip_code [trip_code {24 16 8} {0.2 -0.2 -0.7}]] trip_code [expr {16 + ($x + 0.2)/0.4*8}] 1e-9
+check low_end [dict create trip_code [trip_code {16 8 0} {0.6 0.43 -0.1345}]] trip_code [expr {($x + 0.1345)/$g}] 1e-9
+check high_end [dict create trip_code [trip_code {16 24 31} {-0.85 -0.3 0.2}]] trip_code [expr {24 + ($x + 0.3)/0.5*7}] 1e-9
 foreach {name codes outputs} {
     falling {16 8 24} {0.2 0.3 -0.1}
     saturated {16 8 24} {0.5 0.45 0.6}

@@ -318,11 +318,11 @@ check calmodel_high_trip $figures code_difference 8 0
 check calmodel_high_trip $figures precal_error_mv 3.4 0.0005
 check calmodel_high_trip $figures cal_dc_error_mv 1.0 0.0005
 check calmodel_high_trip $figures fixed_code_0 16 0
-check calmodel_high_trip $figures fixed_x_v_0 [expr {0.077 - 3.5*0.0705}] 1e-5
-check calmodel_high_trip $figures fixed_code_1 8 0
-check calmodel_high_trip $figures fixed_x_v_1 [expr {0.077 - 11.5*0.0705}] 1e-5
-check calmodel_high_trip $figures fixed_code_2 24 0
-check calmodel_high_trip $figures fixed_x_v_2 [expr {0.077 + 4.5*0.0705}] 1e-5
+check calmodel_high_trip $figures fixed_x_v_0 [expr {0.0768 - 3.5*0.0709}] 1e-5
+check calmodel_high_trip $figures fixed_code_1 24 0
+check calmodel_high_trip $figures fixed_x_v_1 [expr {0.0768 + 4.5*0.0709}] 1e-5
+check calmodel_high_trip $figures fixed_code_2 31 0
+check calmodel_high_trip $figures fixed_x_v_2 [expr {0.0768 + 11.5*0.0709}] 1e-5
 check calmodel_high_trip $figures loop_code_0 19 0
 check calmodel_high_trip $figures loop_input_mv_0 3.75 0.0005
 check calmodel_high_trip $figures loop_vref_v_0 1.221 1e-6
@@ -336,7 +336,10 @@ check calmodel_low_trip $figures null_code 22 0
 check calmodel_low_trip $figures code_difference -14 0
 check calmodel_low_trip $figures cal_dc_error_mv 9.8 0.0005
 check calmodel_low_trip $figures loop_code_1 9 0
-check calmodel_low_trip $figures fixed_x_v_1 [expr {0.077 - 0.5*0.0705}] 1e-5
+check calmodel_low_trip $figures fixed_code_1 8 0
+check calmodel_low_trip $figures fixed_x_v_1 [expr {0.0768 - 0.5*0.0709}] 1e-5
+check calmodel_low_trip $figures fixed_code_2 0 0
+check calmodel_low_trip $figures fixed_x_v_2 [expr {0.0768 - 8.5*0.0709}] 1e-5
 set figures [run_case calmodel_ends $calmodel_circuit {trip 40 null -1} $calmodel_control]
 check calmodel_ends $figures cal_code 31 0
 check calmodel_ends $figures null_code 0 0
@@ -374,7 +377,7 @@ set broken [string map {"rlag ideal inn 1k" "rlag ideal other 1k" "clag inn 0" "
 expect_failure calmodel_missing_inn {run_case calmodel_missing_inn $broken {} $calmodel_control}
 set falling [string map {"2.3 - (1 - v(calon))" "2.3 + (1 - v(calon))"} $calmodel_circuit]
 expect_failure calmodel_input_falls {run_case calmodel_input_falls $falling {} $calmodel_control}
-set short [string map {"tran 20n 141.1u" "tran 20n 120u"} $calmodel_control]
+set short [string map {"tran 20n 128.1u" "tran 20n 120u"} $calmodel_control]
 expect_failure calmodel_run_short {run_case calmodel_run_short $calmodel_circuit {} $short}
 
 # trim DAC: bit weights, the code 15 to 16 step and the steering sign from known bit currents
@@ -423,6 +426,22 @@ set broken [string map {"vd2 d2 0 0" "vsense d2 0 0"} $dac_circuit]
 expect_failure dac_missing_d2 {run_case dac_missing_d2 $broken {} $dac_control}
 set short [string map {"tran 0.1u 56u" "tran 0.1u 50u"} $dac_control]
 expect_failure dac_run_short {run_case dac_run_short $dac_circuit {} $short}
+
+# calibration-state transfer: the trip level and the slope near it, a trip that never comes,
+# and a run cut short
+set transfer_circuit [read_file [file join $cases cal_transfer_known.cir]]
+set transfer_control [control_of [file join $root benches cal_transfer.sp]]
+set figures [run_case transfer_known $transfer_circuit {} $transfer_control]
+check transfer_known $figures trip_x_v 0.077 0.0005
+check transfer_known $figures gain_v 0.0705 0.0005
+check transfer_known $figures x_v_8 [expr {0.077 + 0.0705*(8 - 17.4)}] 1e-4
+check transfer_known $figures x_v_24 [expr {0.077 + 0.0705*(24 - 17.4)}] 1e-4
+set figures [run_case transfer_steep $transfer_circuit {gain 0.14 trip 10.6 tau 1.5u} $transfer_control]
+check transfer_steep $figures gain_v 0.14 0.001
+check transfer_steep $figures trip_x_v 0.077 0.0005
+expect_failure transfer_no_trip {run_case transfer_no_trip $transfer_circuit {trip 30} $transfer_control}
+set short [string map {"tran 20n 176.1u" "tran 20n 150u"} $transfer_control]
+expect_failure transfer_run_short {run_case transfer_run_short $transfer_circuit {} $short}
 
 puts "measure: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -100,6 +100,31 @@ refused no_include [run_case no_include {} {10n} 1 {".include circuits/dryref.sp
 refused no_steps [run_case no_steps {} {}]
 refused no_figures [run_case no_figures {} {10n} 1 {"echo \"used_s" "echo \"used s" "echo \"level_v" "echo \"level v"}]
 
+# a limit with a charge tolerance rewrites chgtol in the deck's .options line for that run only
+set with_options {"vsource a 0 1" ".options method=gear chgtol=1e-16\nvsource a 0 1"}
+proc options_line {name attempt} {
+    global work
+    regexp -line {^\.options .*$} [read_text [file join $work $name attempt$attempt.sp]] line
+    return $line
+}
+proc expect_line {name attempt expected} {
+    global passed failed
+    set line [options_line $name $attempt]
+    if {$line eq $expected} {
+        incr passed
+    } else {
+        puts "FAIL $name: attempt $attempt has '$line', expected '$expected'"
+        incr failed
+    }
+}
+expect chgtol_used [run_case chgtol_used {} {10n/1e-14} 1 $with_options] chgtol_used 1e-14
+expect_line chgtol_used 1 ".options method=gear chgtol=1e-14"
+expect chgtol_second [run_case chgtol_second $stall_at_10n {10n/1e-14 7n} 1 $with_options] used_s 7e-9
+expect_line chgtol_second 1 ".options method=gear chgtol=1e-14"
+expect_line chgtol_second 2 ".options method=gear chgtol=1e-16"
+refused chgtol_garbled [run_case chgtol_garbled {} {10n/tight} 1 $with_options]
+refused chgtol_no_options [run_case chgtol_no_options {} {10n/1e-14}]
+
 # with -seed: the operating point starts from the seeding transient's node voltages
 set seed_deck [read_text [file join $root tests cases retry_seed_deck.sp]]
 
@@ -163,6 +188,7 @@ refused seeded_quits [run_seed seeded_quits {-seed 100n DECK 10n} {quit 1}]
 refused plain_error [run_seed plain_error {-seed 100n DECK 10n} {echo "Error: no such vector"} 0 {.nodeset v(x)=0.9}]
 refused seed_no_stop [run_seed seed_no_stop {-seed DECK 10n}]
 refused seed_bad_stop [run_seed seed_bad_stop {-seed 1x DECK 10n}]
+refused seed_chgtol [run_seed seed_chgtol {-seed 100n DECK 10n/1e-14}]
 
 # the seed file: wrnodev's lines as nodesets; a garbled or empty file must fail
 namespace eval runner {

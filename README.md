@@ -82,7 +82,8 @@ Other targets, kept out of CI:
 | `make layout` | the Magic scripts of the drawn blocks, into build/layout/ |
 | `make test-rules` | the rule measure's own tests, then LU.b and the wide-metal spacing on the drawn blocks (also part of `make test`) |
 | `make layout-png` | the pictures in doc/img/ |
-| `make cal-mismatch` | the whole-circuit calibration on three mismatch samples at tt |
+| `make cal-mismatch` | the whole-circuit calibration with the latches and the logic on the first ten mismatch samples at tt, and calmodel on the same samples (doc/notes/calmodel.md) |
+| `make cal-transfer` | the first stage's transfer while calibrating, without mismatch at tt, which gives calmodel's model half its trip level and slope |
 | `make mismatch-qpair` | the npn arrays alone in an ideal loop, 30 mismatch samples |
 | `make noise` | the output noise of the closed loop at tt (datasheet/dryref_datasheet.toml), into build/datasheet/ |
 | `make plots` | the datasheet's curves in doc/img/, from the run folders of the last `signoff run` and of `make noise` |

@@ -1,50 +1,53 @@
 # Calibration on transistors (calmodel)
 
-The calmodel bench (benches/calmodel.sp) measures, for one mismatch sample, how well a DC calibration of the amplifier's offset sets vref. signoff runs it once a sample at tt, through benches/retry.tcl (below). It instantiates the top with the 5 pF cap_cmim load and runs one transient from rest (uic, avdd and dvdd ramped over 20 us). Both searches are successive approximations, MSB first, as the logic makes them: the control block pauses the transient (`stop when time > T`, then `resume`) at the end of each trial code, reads the circuit, and sets the next trial code on five dc trim sources with `alter`; each source reaches its pin through 1 kOhm with 10 pF on the pin. From 40 us, cal high, five trials of 10 us each (the logic's clock period) read the comparator output 0.1 us before their end. At 90 us cal falls and code 16 is held to 158 us, where the first closed-loop trial is read; four more trials of 8 us each follow, and then 8 us at the calibration-state code. In the closed loop v(inp) - v(inn) and vref are read 0.1 us before the end of each code, and v(inp) - v(inn) again 3 us earlier. The transient is 198.1 us long.
+The calmodel bench (benches/calmodel.sp) calibrates one mismatch sample on transistors as the logic does, reads the first stage at fixed codes and the closed loop at three codes, and feeds the real-number model with the readings. signoff runs it once a sample at tt, through benches/retry.tcl (below). It instantiates the top with the 5 pF cap_cmim load and runs one transient from rest (uic, avdd and dvdd ramped over 20 us). The control block pauses the transient (`stop when time > T`, then `resume`) at each rising clock edge of the logic's timeline and sets the next code on five dc trim sources with `alter`; each source reaches its pin through 1 kOhm with 10 pF on the pin, and bit 4's source rides on a copy of the dvdd ramp, so that the reset code 16 comes up with dvdd.
+
+| time | code | read |
+|---|---|---|
+| 0 to 40 us | 16 | d2 - d1 at 39.9 us (fixed code 16) |
+| 40 to 90 us | five trials, MSB first, one a 10 us period | out against avdd/2 on each falling edge, 5 us after the trial was set, as dryref_latch takes it; the bit stays while out is high. The second trial is 8 or 24, and d2 - d1 is read at its end |
+| 90 to 100 us | the other of 8 and 24 | d2 - d1 at 99.9 us |
+| 100 us | cal falls with the calibration code set | |
+| 100 to 112 us | calibration code | v(inp) - v(inn) and vref at 111.9 us, the input again 3 us earlier |
+| 112 to 120 us | its neighbour toward the closed loop's null | the same |
+| 120 to 128 us | 16, or the other neighbour when one of the two is 16 | the same |
 
 | figure | meaning |
 |---|---|
-| cal_code | successive approximation in the calibration state, keeping a bit while out is above avdd/2 |
-| null_code | successive approximation in the closed loop, keeping a bit while v(inp) - v(inn) is negative |
+| cal_code | the code of the five decisions at the logic's timing |
+| fixed_code_K, fixed_x_v_K | d2 - d1 at the end of a period at codes 16, 8 and 24 (K = 0, 1, 2) |
+| loop_code_K, loop_input_mv_K, loop_vref_v_K | the closed loop at its three codes, in the order read |
+| null_code | the closed loop's null, the highest code whose input is negative: the calibration code or its neighbour when the input changes sign between them, otherwise the floor of a straight line through the three codes |
 | code_difference | cal_code minus null_code |
-| precal_error_mv | vref minus 1.220 V in the closed loop at code 16 (the first closed-loop trial) |
-| cal_dc_error_mv | vref minus 1.220 V in the closed loop at cal_code (the last code) |
+| precal_error_mv | vref minus 1.220 V in the closed loop at code 16 |
+| cal_dc_error_mv | vref minus 1.220 V in the closed loop at cal_code |
 | walk_settle_mv | largest change of the closed-loop input over the last 3 us of a code |
 
-The run stops with an error, and prints no figure, when the transient ends before a pause or before its end, a reading is missing (dvdd, out, avdd, inp, inn or vref) or walk_settle_mv exceeds 0.005 mV. A set trim bit steers its unit into d2, which raises v(inp) - v(inn) in the closed loop, so both searches keep a bit on the same side of the trip. Without mismatch at tt the extracted core gives code 16 in both states.
+The run stops with an error, and prints no figure, when the transient ends before a pause or before its end, a reading is missing (dvdd, out, avdd, d1, d2, inp, inn or vref), walk_settle_mv exceeds 0.005 mV, the closed loop was not read at code 16, or the input does not rise with the code where the line is needed. A set trim bit steers its unit into d2, which raises d2 - d1 while calibrating and v(inp) - v(inn) in the closed loop, so the comparator's trip and the closed loop's null lie on the same side of a code.
 
-The closed-loop readings of the six codes are printed too (loop_code_K, loop_input_mv_K and loop_vref_v_K, K = 0 to 5 in the order of the run), for the model half below.
+The decisions are read on out against avdd/2 rather than through the latch's own threshold. dryref_latch's input stage has its threshold near avdd/2, and at 5 us out sits within a few mV of a rail except within a small fraction of a step of the trip. `make cal-mismatch` runs the whole circuit with both latches and the logic on the first ten samples beside this bench, and compares the codes sample by sample (below).
 
 ## Model half
 
-signoff runs the bench as `tclsh benches/calmodel.tcl`. It runs the deck through benches/retry.tcl, reads every figure that the run printed (any other line, a figure printed twice or a missing one stops it), and feeds the real-number model (model/dryref_model.sv, doc/notes/model.md) with the sample's own closed-loop figures:
+signoff runs the bench as `tclsh benches/calmodel.tcl`. It runs the deck through benches/retry.tcl, reads every figure that the run printed (any other line, a figure printed twice or a missing one stops it), and feeds the real-number model (model/dryref_model.sv, doc/notes/model.md):
 
 | model input | from the sample's run |
 |---|---|
-| trim step | least-squares slope of v(inp) - v(inn) against the code over the six closed-loop codes; the five bit steps are 1, 2, 4, 8 and 16 of it |
-| offset, closed loop | v(inp) - v(inn) at code 16 less half a step (the offset with the DAC balanced) |
-| calibration-to-loop difference | code_difference steps, so that the calibration-state offset is the closed-loop offset less code_difference steps |
+| trim step | least-squares slope of v(inp) - v(inn) against the code over the three closed-loop codes; the five bit steps are 1, 2, 4, 8 and 16 of it |
+| calibration-state offset | the trim at the continuous trip code, with its sign turned: -(trip - 15.5) steps |
+| closed-loop offset | v(inp) - v(inn) at code 16 less half a step (the offset with the DAC balanced); the model's shift between the states is the closed-loop offset less the calibration-state offset |
 | untrimmed vref | vref at code 16; benches/calmodel_tb.sv sets Q2's effective unit count by bisection so that the model gives it at the closed-loop input of code 16 |
 | weight | least-squares slope of vref against v(inp) - v(inn); the testbench scales RL1 and RL2 together until the model's weight equals it |
 
-The other parameters are the nominal design values of model/design.tcl (the kit's npn13G2 card at Nx = 1, the unit counts of circuits/ at their unit values, the kit's rppd coefficients), not block runs. The two fits carry the sample's array and resistor mismatch and the core's sensitivity. The calibration-state offset is known to one code only, because the comparator gives one bit a trial. The testbench then runs the calibration through rtl/dryref_cal.sv at 100 kHz and prints model_code and cal_error_mv (vref minus 1.220 V at the model's code). calmodel.tcl adds step_mv, weight, model_units, model_load_scale, model_weight and cal_model_difference_mv (cal_error_mv minus the transistors' cal_dc_error_mv).
+The trip code is continuous and comes from the first stage alone. The second stage trips where d2 - d1 reaches 77 mV, and near the trip d2 - d1 rises 70.5 mV a code. Both are design values read from the sample without mismatch at tt, from a calibration-state walk of codes 0 to 31 at 4 us a code (out crossed avdd/2 at d2 - d1 = 77 mV while settling from code 16 to 17; the slope is that of codes 10 to 17). Readings between -0.8 and +0.3 V are taken as linear; outside that window the first stage's swing compresses them. The trip code is interpolated between the two readings that bracket 77 mV when both lie in the window, and otherwise found from the reading in the window nearest 77 mV with the design slope. The model's own successive approximation then finds its code from this offset, with no use of the transistors' decisions. The other parameters are the nominal design values of model/design.tcl, not block runs. The testbench runs the calibration through rtl/dryref_cal.sv at 100 kHz and prints model_code and cal_error_mv (vref minus 1.220 V at the model's code). calmodel.tcl adds step_mv, weight, trip_code, offset_cal_mv, model_units, model_load_scale, model_weight, model_code_difference (the model's code minus cal_code) and cal_model_difference_mv (cal_error_mv minus cal_dc_error_mv).
 
-tests/calmodel_test.tcl runs the model half on figures printed by the bench's control block on tests/cases/calmodel_known.cir (tests/cases/calmodel_figures_*.txt): the code and error of both cases (19 and 1.0 mV, 8 and 9.8 mV) within 0.03 mV, the fitted step, weight and offsets, and refusals of a missing, garbled or repeated figure, of a vref that rises with the input, of a first code other than 16 and of a missing file.
+When the model's code equals the transistors' code, cal_error_mv is the model's vref at the same code as cal_dc_error_mv and differs from it only by the model's error there. The two figures part where the codes part, which the row cal_model_codes holds to one code.
 
-### Step limit
+tests/calmodel_test.tcl runs the model half on figures printed by the bench's control block on tests/cases/calmodel_known.cir (tests/cases/calmodel_figures_*.txt): the code and error of both cases (19 and 1.0 mV, 8 and 9.8 mV) within 0.03 mV, the fitted step, weight, trip code and offsets, the trip code bracketed, from the nearest reading, beyond both ends and with the readings in another order, and refusals of a falling or saturated first stage, a repeated code, a missing, garbled or repeated figure, a vref that rises with the input, no reading at code 16, a single closed-loop code and a missing file.
 
-The kit's npn13G2 can stall ngspice ('timestep too small') in the bias block's xq3 at one step limit and not at another, and signoff voids a run whose log holds such a stall even when a later analysis in the same deck runs through. benches/retry.tcl therefore runs the deck from the command of the bench: it replaces the deck's include of the top with signoff's header, cells and circuits/dryref.sp, sets the deck's `set max_step` line to each limit of its list in turn (50, 20 and 35 ns here), and prints the figures of the first run that ends without a stall. It prints the limit it used as max_step_used. Any other ngspice error, a run with no figure, or a stall at every limit fails it. The tc bench runs the same way (10, 7 and 13 ns), and so does trim (50, 20 and 35 ns), whose 10 us ramp stalled in xq3 at slow_cold_high at 50 and 35 ns and ran through at 20 ns. With -seed, the runner serves the operating-point benches loop and psrr (doc/notes/core.md). tests/retry_test.tcl checks the runner on a stand-in deck that prints a stall message at chosen limits, and the seed on a bistable stand-in whose operating point reads one state from ngspice's own start and the other from the seed.
+### Step limit and charge tolerance
 
-## Model half, 30 samples
-
-`signoff sim signoff/dryref.toml calmodel --corner tt --samples 30 -j 7` with the model half (16.6 minutes for the 30 samples, seven side by side):
-
-| figure | mean | sigma | mean - 3 sigma | mean + 3 sigma | range |
-|---|---|---|---|---|---|
-| cal_error_mv (model) | 0.14 | 2.54 | -7.48 | 7.76 | -4.83 to 4.80 |
-| cal_dc_error_mv (transistors) | 0.28 | 2.54 | -7.35 | 7.91 | -4.63 to 4.82 |
-
-The model's search ended on the transistors' calibration-state code in every sample. cal_model_difference_mv ranged from -0.82 to 0.47 mV (mean -0.14 mV). The fitted trim step ranged from 0.740 to 0.858 mV, the weight from -3.68 to -3.81, and the load scale from 0.979 to 1.016 of the design value. The transistor figures of every sample equal those of the run above.
+The kit's npn13G2 can stall ngspice ('timestep too small') in the bias block's xq3 at one step limit and not at another, and signoff voids a run whose log holds such a stall even when a later analysis in the same deck runs through. benches/retry.tcl therefore runs the deck from the command of the bench: it replaces the deck's include of the top with signoff's header, cells and circuits/dryref.sp, sets the deck's `set max_step` line to each limit of its list in turn, and prints the figures of the first run that ends without a stall, with the limit it used as max_step_used. A limit written STEP/CHGTOL also sets chgtol in the deck's .options line for that run and prints chgtol_used. Any other ngspice error, a run with no figure, or a stall at every limit fails it. With -seed, the runner serves the operating-point benches loop and psrr (doc/notes/core.md). tests/retry_test.tcl checks the runner on a stand-in deck that prints a stall message at chosen limits, the rewritten .options line of each attempt, and the seed on a bistable stand-in whose operating point reads one state from ngspice's own start and the other from the seed.
 
 ## Rows
 
@@ -54,17 +57,20 @@ The model's search ended on the transistors' calibration-state code in every sam
 | cal_null_codes (own) | code_difference, every sample | -1 to 1 |
 | cal_error | cal_error_mv of the model, mean and 3 sigma of 30 samples | ±10 mV |
 | precal_error (stretch) | precal_error_mv, mean and 3 sigma of 30 samples | printed |
+| cal_model_codes (own) | model_code_difference, every sample | -1 to 1 |
 
 ## Tests
 
-tests/measure.tcl runs the bench's control block against tests/cases/calmodel_known.cir, in which behavioural sources decode the trim pins that the control block sets. Calibrating, out is high below a set trip; in the closed loop vref is 1.2234 V at code 16 and falls 0.8 mV a code, and the input rises 0.5 mV a code through zero at a set point, reached through an RC lag.
+tests/measure.tcl runs the bench's control block against tests/cases/calmodel_known.cir, in which behavioural sources decode the trim pins that the control block sets. Calibrating, out is high below a set trip and d2 - d1 rises 70.5 mV a code through 77 mV at the trip; in the closed loop vref is 1.2234 V at code 16 and falls 0.8 mV a code, and the input rises 0.5 mV a code through zero at a set null, reached through an RC lag.
 
 | case | expected |
 |---|---|
-| trip 19.5, null 11.5 | cal_code 19, null_code 11, difference 8, precal 3.4 mV, cal_dc_error 1.0 mV |
+| trip 19.5, null 11.5 | cal_code 19, null_code 11 (from the line), difference 8, precal 3.4 mV, cal_dc_error 1.0 mV, the three fixed readings, closed loop at 19, 18 and 16 |
 | trip 8.5, null 22.5 | cal_code 8, null_code 22, difference -14, cal_dc_error 9.8 mV |
-| trip above the range, null below it | cal_code 31, null_code 0, cal_dc_error -8.6 mV |
-| lag of 3 us, inn, out or dvdd missing, run cut short before a pause | refused |
+| trip and null at 12.5; trip 13.5, null 12.5 | null_code 12 from the sign change, on either side of the calibration code |
+| trip and null at 16.5 | cal_code 16, closed loop at 16, 17 and 15 |
+| trip above the range, null below it, and the reverse | codes 31 and 0, and 0 and 31 |
+| lag of 3 us, d2, inn, out or dvdd missing, an input that falls with the code, run cut short | refused |
 
 ## Runs
 
