@@ -38,6 +38,13 @@ ct2 trim2 0 10p
 ct1 trim1 0 10p
 ct0 trim0 0 10p
 vclk clk 0 0
+
+* breakpoints at each pause and 10 ns after it: ngspice takes its first steps after a code
+* change short whatever the step limit, and a step as long as the limit across the 10 ns edge
+* stalled the bias block's xq3
+vmark mark 0 pwl(0 0 50u 0 50.01u 0 60u 0 60.01u 0 70u 0 70.01u 0 80u 0 80.01u 0 90u 0 90.01u 0
++ 100u 0 100.01u 0 112u 0 112.01u 0 120u 0 120.01u 0 128.1u 0)
+rmark mark 0 1k
 xdut avdd dvdd 0 vref clk cal trim4 trim3 trim2 trim1 trim0 cmp ready dryref
 xcload vref 0 cap_cmim w=57.7u l=57.7u
 
@@ -56,7 +63,7 @@ let walk_settle_mv = 0
 let first_kept = 0
 
 * pauses: each rising edge from the second trial on, the edge that ends the end code
-* and hands over, then the ends of the first two closed-loop codes
+* and hands over, then the ends of the first two closed-loop codes (the breakpoints of vmark)
 compose pauses values 50e-6 60e-6 70e-6 80e-6 90e-6 100e-6 112e-6 120e-6
 let t_last = 128e-6
 

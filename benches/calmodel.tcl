@@ -198,7 +198,7 @@ proc main {root arguments} {
         set text [read_text [lindex $arguments 1]]
     } elseif {[llength $arguments] == 0} {
         set text [exec tclsh [file join $root benches retry.tcl] \
-            [file join $root benches calmodel.sp] 50n/1e-14 50n/1e-15 50n 20n 35n 2>@stderr]
+            [file join $root benches calmodel.sp] 200n/1e-14 50n/1e-14 50n/1e-15 50n 20n 35n 2>@stderr]
     } else {
         error "usage: tclsh benches/calmodel.tcl ?-figures FILE?"
     }

@@ -31,6 +31,11 @@ ct2 trim2 0 10p
 ct1 trim1 0 10p
 ct0 trim0 0 10p
 vclk clk 0 0
+
+* breakpoints at each pause of the calibrating transient and 10 ns after it, so that the first
+* steps after a code change stay short whatever the step limit
+vmark mark 0 pwl(0 0 40u 0 40.01u 0 50u 0 50.01u 0 60u 0 60.01u 0 70u 0 70.01u 0 80u 0 80.01u 0 90.1u 0)
+rmark mark 0 1k
 xdut avdd dvdd 0 vref clk cal trim4 trim3 trim2 trim1 trim0 cmp ready dryref
 xcload vref 0 cap_cmim w=57.7u l=57.7u
 

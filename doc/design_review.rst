@@ -176,4 +176,9 @@ Cases from the review of the specification as built
      - medium
      - KLU in the transient benches, windows cut to what their rows read (cal, startup, trim, loadstep), calmodel's closed loop read at three codes instead of a second search, tc's calibration-state transient at a 50 ns step limit, and the DAC faults aimed at a block bench (doc/notes/ci.md).
      - the CI record in doc/notes/ci.md, with wall time, CPU time and CPU-minutes by bench.
+   * - L19
+     - On a fresh clone ``make cal`` stopped at once, because the drawn core's GDS came only from ``make layout`` or ``make test``.
+     - medium
+     - ``make cal`` and ``make cal-mismatch`` depend on the layout target.
+     - ``make cal`` on a fresh clone with an empty HOME (doc/notes/ci.md).
 

@@ -112,6 +112,6 @@ The analog top `dryref` (circuits/dryref.sp) carries the logic interface (cal, t
 - When cal falls, vref overshoots toward avdd for about 1 us (3.22 V at tt after a 10 us ramp) before it settles; no row limits this, and no fix has been made (doc/notes/core.md).
 - Q2's array units run near 4 nA with VBE near 0.5 V, below the 0.65 V that the kit states as the model's range. The design relies on the model's ideal exponential there.
 - Noise comes from a small-signal .noise analysis of the closed loop and is an estimate; the devices are silent in transient.
-- The real-number model in calmodel takes the sample's trim step, offset, weight and vref at code 16 from its transistor run and the other parameters from the design values of model/design.tcl; in modeltc every parameter comes from block runs at the corner (doc/notes/model.md, doc/notes/calmodel.md).
+- The real-number model in calmodel takes the sample's trim step, closed-loop offset, weight and vref at code 16 from its transistor run, and its calibration-state offset from the first stage's output at fixed codes, placed against the second stage's trip level and the first stage's slope of the part without mismatch (`make cal-transfer`). Its other parameters are the design values of model/design.tcl; in modeltc every parameter comes from block runs at the corner (doc/notes/model.md, doc/notes/calmodel.md).
 - The whole circuit's operating point does not always converge in ngspice (612 npn13G2, most of them at zero bias while calibrating). The loop and psrr benches run through benches/retry.tcl -seed, which runs the deck again from the nodesets of a transient from rest when the operating point fails from ngspice's own start; tc tries a few gmin values in turn, and the calibration-state searches run as transients from rest (doc/notes/core.md).
-- The kit's npn13G2 can stall a transient ('timestep too small') at one step limit and not at another. The tc, trim and calmodel benches run through benches/retry.tcl, which runs the deck again with the next limit of a list when it stalls and prints the figures of the first complete run.
+- The kit's npn13G2 can stall a transient ('timestep too small') at one step limit or charge tolerance and not at another. The cal, startup, tc, trim, loadstep and calmodel benches run through benches/retry.tcl, which runs the deck again with the next step limit and charge tolerance of a list when it stalls and prints the figures of the first complete run. The first of each list is ngspice's default charge tolerance, which takes far fewer steps than the 1e-16 of the fallbacks (doc/notes/ci.md).

@@ -96,3 +96,6 @@ Before the successive approximations, the bench walked the 32 codes in each stat
 | The 32-code walks took 472 to 796 s a sample, most of CI's CPU time (doc/notes/ci.md). | 516 us of transient, 64 code changes. | The searches are successive approximations in a paused transient: 11 codes and 198 us. |
 | In the first paused form, with the trim sources stepped by `alter` straight through 1 kOhm, 5 of the first 10 samples stalled ('timestep too small' in the bias block's xq3) within 5 ns after a pause, at the first step after a code change, one of them at the second step limit too. | A bare step of the source: the pins' own capacitance gives it a time constant of picoseconds, and ngspice's first step after the pause met it whole. | 10 pF on each trim pin, a 10 ns time constant with the 1 kOhm; in the 44 sample runs since, the only stalls came in the supply ramp near 9 us (samples 5 and 20 at the first limit, the trap of the row above), and their second limit ran through. |
 | With 5 us calibrating trials, sample 3 found code 16 where the walk and the logic found 17. | Next to its trip the comparator's reading after 5 us depends on the code before it. | 10 us trials, the logic's clock period (benches/cal.sp); sample 3 then finds 17. |
+| Closed-loop operating points after the calibrating transient, one a code (`alterparam`, `reset`, `op`), to replace the closed loop's transient. On sample 1 at tt the first point converged and the second ended in 'Transient op failed, timestep too small'; without the reset, the first point after the transient failed the same way. Three points in a fresh ngspice run of the same sample converged, 11 to 12 s each. | A solve after a transient does not start as a fresh one does, and any failed solve voids the run. | Not used: the closed loop is read in the transient, at three codes. |
+| The ramp run in one ngspice run and the rest in a second run started from its node voltages (`wrnodev`, `.ic`, `uic`), so that the rest could take longer steps. With KLU ngspice refused the `.ic` lines ('KLU mode cannot create a new element'); with the sparse solver the second run stalled in the bias block's xq3 0.2 ns after its start. | The npn13G2 internal states are not node voltages, and a start from node voltages alone is not a consistent one. | Not used. |
+| With the fixed codes 16, 8 and 24, sample 4 of CI's draw (calibration code near 3) had no reading in the window, and the run stopped. | The first stage saturates a few codes above its trip, so code 8 lies beyond the window for a trip below about code 4. | The third fixed code is the end code of the half that the second trial entered, 0 or 31. |

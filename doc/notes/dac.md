@@ -28,7 +28,7 @@ From 40 µs the trim sources step through codes 0, 1, 2, 4, 8, 15 and 16 and bac
 | steer_sign | smallest sign of the five one-hot rises of diff, +1 when every set bit raises d2's share |
 | settle_units | larger of the movement within a code and the code-0 repeat, in bit-0 units |
 
-The own rows dac_steering (steer_sign at least 1) and dac_msb_step (msb_step_units at least 0.5) hold at every corner. A run for the real-number model reads bit_0_units to bit_4_units, whose product with the trim step gives the model's trim_bitK_v. The measurements are checked in tests/measure.tcl against tests/cases/dac_known.cir, whose bit currents come from ideal sources.
+The own rows dac_steering (steer_sign at least 1) and dac_msb_step (msb_step_units at least 0.5) hold at every corner. bit_0_units to bit_4_units are printed so that a model run can take the trim bit steps from them; no model bench reads them yet, and calmodel takes binary steps from its closed-loop slope. The measurements are checked in tests/measure.tcl against tests/cases/dac_known.cir, whose bit currents come from ideal sources.
 
 ## Results
 

@@ -66,8 +66,8 @@ Every parameter is read as a plusarg (`+name=value`) at time zero, in the units 
 | rl1_ohm, rl2_ohm | ohm | RL1 and RL2 at tnom_c | the corner and mismatch sample, from a block run |
 | ra_ohm, rb_ohm | ohm | divider at tnom_c | the corner and mismatch sample, from a block run |
 | tc1_per_k, tc2_per_k2 | 1/K, 1/K^2 | temperature coefficients of every resistor | the kit's rppd card (tc1, tc2) |
-| vos_v | V | amplifier offset in the calibration state, as the closed-loop input it implies with the DAC balanced | the transistor run of the same corner and sample |
-| vos_shift_v | V | closed-loop offset minus calibration-state offset | the same run, from the closed-loop null against the calibration-state trip |
+| vos_v | V | amplifier offset in the calibration state, as the closed-loop input it implies with the DAC balanced | calmodel: the trim at the trip code that the first stage's output at fixed codes gives, with its sign turned (doc/notes/calmodel.md) |
+| vos_shift_v | V | closed-loop offset minus calibration-state offset | calmodel: the closed-loop input at code 16 less half a step, less vos_v |
 | trim_table | file | t(code) in V, one number a line in code order, '#' lines and blank lines skipped | the trim bench's trip points at the corner |
 | trim_bit0_v to trim_bit4_v | V | change of t when bit 0 to 4 is set, in place of trim_table | the design's steps or per-bit measurements |
 
