@@ -2,18 +2,20 @@ dryref calibration on transistors, one mismatch sample
 .include circuits/dryref.sp
 .options klu method=gear reltol=1e-4 itl1=1000 itl4=200 chgtol=1e-16
 
-* one transient from rest. calibrating, the control block pauses the run at each rising clock
-* edge of the logic's timeline, reads the comparator as dryref_latch samples it on the falling
-* edge 5 us after the trial code was set, and sets the next code on the trim sources. code 16,
-* the reset code, follows dvdd up and is held to the first decision. the first stage's output
-* is read at the end of a period at three fixed codes: 16, the second trial, which is always 8
-* or 24, and the end code of the same half, 0 or 31, held for a period after the fifth trial.
-* the first stage's swing saturates a few codes from its trip, and these three readings leave
-* one within reach of any trip. cal then falls
-* with the calibration code set, and the closed loop is read at that code, at its neighbour on
-* the side of the null and at code 16 (at the other neighbour when one of the two is 16)
-vavdd avdd 0 pwl(0 0 20u {vdd})
-vdvdd dvdd 0 pwl(0 0 20u {dvdd})
+* one transient from rest, the supplies ramped over 2 us: over 20 us, two thirds of the samples
+* stalled ngspice at the first step limit, in an npn13g2 while avdd passed 1 to 1.8 V.
+* calibrating, the control block pauses the run at each rising clock edge of the logic's
+* timeline, reads the comparator as dryref_latch samples it on the falling edge 5 us after the
+* trial code was set, and sets the next code on the trim sources. code 16, the reset code,
+* follows dvdd up and is held to the first decision. the first stage's output is read at the
+* end of a period at three fixed codes: 16, the second trial, which is always 8 or 24, and the
+* end code of the same half, 0 or 31, held for a period after the fifth trial. the first
+* stage's swing saturates a few codes from its trip, and these three readings leave one within
+* reach of any trip. cal then falls with the calibration code set, and the closed loop is read
+* at that code, at its neighbour on the side of the null and at code 16 (at the other
+* neighbour when one of the two is 16)
+vavdd avdd 0 pwl(0 0 2u {vdd})
+vdvdd dvdd 0 pwl(0 0 2u {dvdd})
 vcal cals 0 {dvdd}
 rcal cals cal 1k
 ccal cal 0 10p
@@ -22,7 +24,7 @@ ccal cal 0 10p
 * make it an edge of 10 ns time constant, which ngspice follows (a bare step stalled the bias
 * block's xq3 in the first step after it). bit 4 rides on a copy of the dvdd ramp
 vt4 t4s t4r 0
-vt4r t4r 0 pwl(0 0 20u {dvdd})
+vt4r t4r 0 pwl(0 0 2u {dvdd})
 vt3 t3s 0 0
 vt2 t2s 0 0
 vt1 t1s 0 0

@@ -293,7 +293,7 @@ Loop gain and phase at tt, loop opened at vref (loop bench):
 
 .. image:: img/loop_gain.png
 
-vref at tt with a 2 uA load switched on at 100 us and off at 140 us, 10 ns edges (loadstep bench):
+vref at tt with a 2 uA load switched on at 40 us and off at 80 us, 10 ns edges (loadstep bench):
 
 .. image:: img/loadstep.png
 

@@ -1,6 +1,6 @@
 # Calibration on transistors (calmodel)
 
-The calmodel bench (benches/calmodel.sp) calibrates one mismatch sample on transistors as the logic does, reads the first stage at fixed codes and the closed loop at three codes, and feeds the real-number model with the readings. signoff runs it once a sample at tt, through benches/retry.tcl (below). It instantiates the top with the 5 pF cap_cmim load and runs one transient from rest (uic, avdd and dvdd ramped over 20 us). The control block pauses the transient (`stop when time > T`, then `resume`) at each rising clock edge of the logic's timeline and sets the next code on five dc trim sources with `alter`; each source reaches its pin through 1 kOhm with 10 pF on the pin, and bit 4's source rides on a copy of the dvdd ramp, so that the reset code 16 comes up with dvdd.
+The calmodel bench (benches/calmodel.sp) calibrates one mismatch sample on transistors as the logic does, reads the first stage at fixed codes and the closed loop at three codes, and feeds the real-number model with the readings. signoff runs it once a sample at tt, through benches/retry.tcl (below). It instantiates the top with the 5 pF cap_cmim load and runs one transient from rest (uic, avdd and dvdd ramped over 2 us; over 20 us, two thirds of the samples stalled at the first step limit in an npn13G2 while avdd passed 1 to 1.8 V). The control block pauses the transient (`stop when time > T`, then `resume`) at each rising clock edge of the logic's timeline and sets the next code on five dc trim sources with `alter`; each source reaches its pin through 1 kOhm with 10 pF on the pin, and bit 4's source rides on a copy of the dvdd ramp, so that the reset code 16 comes up with dvdd.
 
 | time | code | read |
 |---|---|---|
@@ -74,16 +74,26 @@ tests/measure.tcl runs the bench's control block against tests/cases/calmodel_kn
 
 ## Runs
 
-`signoff sim signoff/dryref.toml calmodel --corner tt --samples 30` on the extracted core, with the successive approximations of the bench as it stands (12.6 minutes for the 30 samples, eight side by side; 166 to 289 s a sample):
+CI_RUNS_PLACEHOLDER
 
-| figure | mean | sigma | mean - 3 sigma | mean + 3 sigma | range |
-|---|---|---|---|---|---|
-| cal_dc_error_mv | 0.28 | 2.54 | -7.35 | 7.91 | -4.63 to 4.82 |
-| precal_error_mv | 3.47 | 15.30 | -42.44 | 49.38 | -37.18 to 37.65 |
+### The whole circuit beside calmodel
 
-cal_code ranged from 3 to 28. code_difference was 0 in 22 samples and 1 in 8, never negative, so the calibration-state code sits at most one code above the closed-loop null (L5). The largest walk_settle_mv was 0.00053 mV. Samples 1 to 3 found codes 19, 16 and 17, the codes that the cal bench's logic found in the same samples (doc/notes/core.md).
+`make cal-mismatch` on commit 234ef66 ran the cal bench (the whole circuit with both dryref_latch instances, the logic in Icarus and the 10 us ramp) on samples 1 to 10 of the draw that CI uses, and calmodel on the same ten samples (616 s on eight cores, 52 CPU-minutes). cal vref is the reference at the end of the cal run; calmodel's figures are its closed-loop reading at its own code and the model's error at the model's code.
 
-Before the successive approximations, the bench walked the 32 codes in each state (5 us a code calibrating, 8 us in the closed loop, 516 us of transient) and took the successive approximation on the readings. On the same 30 samples that form gave 0.18 mV mean, 2.44 mV sigma and -7.14 to 7.51 mV at 3 sigma, the same range (-4.63 to 4.82 mV), code_difference 0 in 21 samples and 1 in 9, every walk changing sign once; it took 472 to 796 s a sample. The 3-sigma figures moved by up to 0.4 mV, so the two forms found different codes in some samples; the walk's figures of each sample were not kept, so which samples was not read. One cause was seen: with 5 us trials, sample 3 read the comparator low at code 17 when it came from code 18 and found 16, where the walk, coming from code 16, found 17; with 10 us trials it finds 17, as the logic does.
+| sample | cal code | cal vref | calmodel code | model code | cal_dc_error | cal_error (model) | vref difference |
+|---|---|---|---|---|---|---|---|
+| 1 | 19 | 1.22092 V | 19 | 19 | 0.918 mV | 0.837 mV | 0.002 mV |
+| 2 | 16 | 1.21771 V | 16 | 16 | -2.286 mV | -2.290 mV | -0.004 mV |
+| 3 | 17 | 1.22074 V | 16 | 16 | 3.602 mV | 3.600 mV | -2.862 mV |
+| 4 | 3 | 1.22215 V | 3 | 3 | 2.154 mV | 1.428 mV | -0.004 mV |
+| 5 | 13 | 1.21838 V | 13 | 13 | -1.618 mV | -1.768 mV | -0.002 mV |
+| 6 | 10 | 1.22128 V | 10 | 10 | 1.278 mV | 1.176 mV | 0.002 mV |
+| 7 | 20 | 1.22341 V | 20 | 20 | 3.408 mV | 3.311 mV | 0.002 mV |
+| 8 | 16 | 1.21566 V | 16 | 16 | -4.343 mV | -4.340 mV | 0.003 mV |
+| 9 | 16 | 1.22425 V | 16 | 16 | 4.246 mV | 4.250 mV | 0.004 mV |
+| 10 | 13 | 1.22231 V | 13 | 13 | 2.313 mV | 2.270 mV | -0.003 mV |
+
+The vref difference is cal vref less 1.220 V less cal_dc_error. Nine samples end on the same code in all three, and there vref agrees within 0.004 mV. Sample 3 is the exception: the whole circuit ends on 17, calmodel and the model on 16, so vref differs by one code's 2.86 mV. Its comparator is balanced at code 17 within a small fraction of a step (trip_code 16.997, and the closed loop's null lies at 16.73), so the decision at code 17 rests on what calmodel leaves out: the latch's own threshold and delay, and the logic's edge timing. The bench's earlier form, which read the comparator 9.9 us after each code, found 17 for this sample too. The model's code is the same as calmodel's in all ten.
 
 ## Failures met
 

@@ -1,5 +1,23 @@
 # CI run time
 
+## The cost of a CI run
+
+The CPU time of a run is set by the number of time points that ngspice takes on the whole circuit, at about 20 to 35 ms a point with eight runs side by side. `perf` on a 8 us calibrating transient put 53% of the time in ngspice itself (mostly the 612 VBIC instances of the npn13G2 and the linear solver), 23% in the PSP MOS model and 14% in the math library. Three things set the number of points.
+
+- Each clock edge of a run with the logic acting costs about 135 points: the restarts at the pulse's corners, the picosecond steps of the latches' low-voltage inverters, and about 60 points of the co-simulated logic's event at the edge (a bench of the two latches and the logic alone gave 2910 points in 100 us with the logic and 1728 without it). A clock with smooth edges, a digital clock for the logic, the logic's event moved off the edge and trtol of 20 or 50 did not lower it.
+- A step of the trim code costs 250 to 600 points (level shifters, DAC switches, the comparator's output swing and the first stage's settling).
+- The step limit of a run applies to the whole run, because ngspice keeps it across `stop` and `resume`; an `option` given at a pause does not change chgtol either. The limits of 10 to 50 ns that keep the ramps of cal, tc, trim, loadstep and calmodel through the npn13G2 stall (doc/notes/core.md) set a floor of 20 to 100 points a microsecond.
+
+The charge tolerance was the lever. The benches had run at chgtol=1e-16, against ngspice's default of 1e-14, since it cured stalls at slow_cold. With 1e-14 the same edges take 61% fewer points (1131 against 2910 in the bench above), and the figures of cal, startup, trim, tc and calmodel came out equal to the 1e-16 runs in every printed digit, at every corner where the run went through. At 1e-14 some runs stall in the ramp, between 3 and 12 us (cal at tt, tc, trim at -40 and 85 C, loadstep at slow_cold), so benches/retry.tcl now takes a charge tolerance with each step limit of its list and falls back to the limits that ran before; a stall in the ramp costs a few seconds. At 1e-15, startup stalled at fast_hot at 642 us, so startup goes from 1e-14 straight to 1e-16.
+
+## Attempts
+
+| attempt | what changed | what it gave |
+|---|---|---|
+| 1, commit 598ac6c | KLU in the transient benches; cal to 170 us, startup to 1100 us, loadstep to 120 us, trim to 8 us a code from 40 us (each with a check that vref or the trip point has settled where it is read); tc's calibrating transient at a 50 ns step limit; calmodel at the logic's timing with fixed codes and a closed loop of three codes instead of a second search; the DAC faults aimed at the dac block bench | `signoff run signoff/dryref.toml` on a clean clone while up to eight other runs shared the machine: 2798 s wall, 278 CPU-minutes. KLU gave the same figures and 10 to 30% less time in cal and startup; tc at slow_cold failed, its dc sweep with KLU ending in 'timestep too small' at 85 C, so tc went back to the sparse solver; calmodel's sample 4 had no first-stage reading in its window (doc/notes/calmodel.md). The faults were caught in 17 s. calmodel took about 3 minutes a sample and startup about 17 minutes a corner |
+| 2, commit dd8cc2f | the charge tolerance above, with cal and startup through benches/retry.tcl; startup to 1060 us; loadstep at a 20 ns step limit first; calmodel's code 16 on the dvdd ramp and one fixed-code period fewer | `.ci/run` on a clean clone with an empty HOME and a copy of shared/ beside it: exit 0 after 1980 s wall, 213.6 CPU-minutes (12756 s user, 61 s system). SIGNOFF PASS for dryref (43 of 43 items in 1873 s, the three faults caught in 14 s) and for the three drawn blocks, and the lock compared equal. For the last 15 minutes of it the machine also ran up to eight test runs of attempt 3, so both times are high. startup took 438 to 471 s a corner (from about 1100 s) and cal 161 to 270 s |
+| 3, commit 234ef66 | calmodel and tc at a 200 ns step limit first, with breakpoints at each code change and 10 ns after it (a step as long as the limit across the trim pins' 10 ns edge had stalled xq3 at 60 and 70 us); trim tries 1e-15 before 1e-16 | the check run below |
+
 ## Check run of commit 2a5fe9d
 
 A check run of `.ci/run` on a clean clone of commit 2a5fe9d with an empty HOME, with no other job on the machine, ended with exit 0 after 48.4 minutes (`make test` 2901 s, 269 CPU minutes). SIGNOFF PASS for dryref (40 of 40 items in 2445 s, three faults caught in 389 s) and for the three drawn blocks. Every figure equals that of the check run of commit 1bef697 below. The clone's tree was clean afterwards, so the measure tests no longer leave curve files in it.
