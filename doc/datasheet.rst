@@ -104,7 +104,7 @@ Every transistor figure below comes from the whole circuit (every block as trans
 logic acting where the row says so) with the three drawn blocks (dryref_qpair, dryref_rptat,
 dryref_inpair) taken from their capacitance extraction and the other blocks as schematics with
 estimated wire loads, called "extracted core" here. Unless the run column says otherwise, a
-figure comes from the `signoff run signoff/dryref.toml` of the CI check of commit 1bef697.
+figure comes from the `signoff run signoff/dryref.toml` of the CI check of commit 1b71031.
 
 .. list-table::
    :header-rows: 1
@@ -183,9 +183,9 @@ figure comes from the `signoff run signoff/dryref.toml` of the CI check of commi
      - loop, extracted core
    * - 2 uA load step: peak, settling to 0.1 mV
      -
-     - 3.13 mV, 0.47 us
+     - 3.13 mV, 0.48 us
      - 3.31 mV, 0.55 us
-     - 3.01 mV, 0.42 us
+     - 2.94 mV, 0.44 us
      - loadstep, extracted core
    * - trim span each side, input-referred
      - 12 mV (tt)
@@ -201,13 +201,25 @@ figure comes from the `signoff run signoff/dryref.toml` of the CI check of commi
      - trim, extracted core; slow_cold and fast_hot from a `signoff sim` of trim on commit 1bef697
    * - vref error after calibration, 30 mismatch samples, mean and 3 sigma
      - ±10 mV
-     - 0.14 mV, -7.48 to 7.76 mV
+     - 0.36 mV, -7.18 to 7.90 mV
      -
      -
-     - calmodel, model fed by each sample's extracted-core run
-   * - vref error after a DC calibration on transistors, 30 samples
+     - calmodel, the model's own search fed by each sample's extracted-core run
+   * - vref error at the code calibrated on transistors at the logic's timing, 30 samples
      - ±10 mV
-     - 0.28 mV, -7.35 to 7.91 mV
+     - 0.48 mV, -7.66 to 8.62 mV
+     -
+     -
+     - calmodel, extracted core
+   * - model's calibrated code against the transistors', 30 samples
+     - within one code
+     - equal in 28, one code apart in 2
+     -
+     -
+     - calmodel, model against extracted core
+   * - amplifier offset while calibrating, input-referred, 30 samples
+     -
+     - -1.63 mV mean, 3.99 mV sigma
      -
      -
      - calmodel, extracted core

@@ -17,7 +17,7 @@ DRYREF is a 1.22 V bandgap reference for an IHP SG13G2 sub-GHz transceiver. It r
 
 ## Results
 
-The core's three matched blocks are drawn (layout/, Magic Tcl) and every bench of the whole circuit simulates their capacitance extraction: dryref_qpair, dryref_rptat and dryref_inpair are extracted, and the other blocks are schematics with junction areas computed by the kit and estimated wire loads. signoff's table calls every row 'met on the schematic', because the other blocks are schematics; the deck of each run holds the three drawn blocks as extracted netlists with their wiring capacitance. The figures below come from the `signoff run signoff/dryref.toml` of a `.ci/run` check on a clean clone of commit 1bef697, which ended SIGNOFF PASS with all 40 rows met and the three planted faults caught (doc/notes/ci.md); the rows that the check run of commit bdddfa6 also had gave the same figures there.
+The core's three matched blocks are drawn (layout/, Magic Tcl) and every bench of the whole circuit simulates their capacitance extraction: dryref_qpair, dryref_rptat and dryref_inpair are extracted, and the other blocks are schematics with junction areas computed by the kit and estimated wire loads. signoff's table calls every row 'met on the schematic', because the other blocks are schematics; the deck of each run holds the three drawn blocks as extracted netlists with their wiring capacitance. The figures below come from the `signoff run signoff/dryref.toml` of a `.ci/run` check on a clean clone of commit 1b71031, which ended SIGNOFF PASS with all 43 items met and the three planted faults caught (doc/notes/ci.md). Where a figure also stood in the check run of commit 1bef697, it is the same to the digits shown, except for the load step at fast_hot (2.94 mV, 0.071 and 0.44 us against 3.01 mV, 0.068 and 0.42 us), which now runs at a 20 ns step limit.
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
@@ -39,19 +39,22 @@ The core's three matched blocks are drawn (layout/, Magic Tcl) and every bench o
 | gain margin, worst -180 deg crossing | 10 dB (own) | 16.6 dB | 16.4 dB | 16.6 dB | loop |
 | 0 dB crossings | exactly 1 (own) | 1 | 1 | 1 | loop |
 | unity-gain frequency | | 0.83 MHz | 0.65 MHz | 1.03 MHz | loop |
-| 2 uA load step on vref: opposite peak over first excursion | 0.3 (own) | 0.059 | 0.052 | 0.068 | loadstep |
-| 2 uA load step: peak deviation, time to stay within 0.1 mV | | 3.13 mV, 0.47 us | 3.31 mV, 0.55 us | 3.01 mV, 0.42 us | loadstep |
+| 2 uA load step on vref: opposite peak over first excursion | 0.3 (own) | 0.060 | 0.052 | 0.071 | loadstep |
+| 2 uA load step: peak deviation, time to stay within 0.1 mV | | 3.13 mV, 0.48 us | 3.31 mV, 0.55 us | 2.94 mV, 0.44 us | loadstep |
 | trim span and largest step | 12 mV, 0.8 mV (tt) | 12.04 mV, 0.794 mV | | | trim |
 | largest trim step at -40 and 85 C | 0.824 mV (own, tt) | 0.803 mV, 0.792 mV | | | trim |
-| error after a DC calibration on transistors, 30 samples | ±10 mV, mean and 3 sigma (own) | 0.28 mV, -7.35 to 7.91 mV | | | calmodel |
+| error at the code calibrated on transistors at the logic's timing, 30 samples | ±10 mV, mean and 3 sigma (own) | 0.48 mV, -7.66 to 8.62 mV | | | calmodel |
 | error at code 16 before calibration, 30 samples | printed (stretch) | 3.47 mV, -42.4 to 49.4 mV | | | calmodel |
-| calibration-state code minus closed-loop null code | -1 to 1, every sample (own) | 0 (22 samples), 1 (8 samples) | | | calmodel |
-| error after calibration, model fed by each sample's transistor run, 30 samples | ±10 mV, mean and 3 sigma | 0.14 mV, -7.48 to 7.76 mV | | | calmodel (model) |
+| calibration-state code minus closed-loop null code | -1 to 1, every sample (own) | 0 (24 samples), 1 (6 samples) | | | calmodel |
+| model's code minus the transistors' code | -1 to 1, every sample (own) | 0 (28 samples), 1 and -1 (one each) | | | calmodel (model against transistors) |
+| calibration-state offset, input-referred, 30 samples | printed | -1.63 mV mean, 3.99 mV sigma | | | calmodel |
+| error after calibration, the model's own search fed by each sample's transistor run, 30 samples | ±10 mV, mean and 3 sigma | 0.36 mV, -7.18 to 7.90 mV | | | calmodel (model) |
 | model against transistors, largest vref difference over -40 to 85 C | 2 mV (tt) | 0.29 mV (at 85 C) | | | modeltc (model against extracted core) |
 | failed checks of the logic bench around the model | 0 | 0 | | | logic (model and RTL) |
 | outputs unknown after reset | 0 | 0 | | | logic (model and RTL) |
 | violations after detailed routing, dryref_cal | 0 | 0 | | | flow |
 | worst setup and hold slack, 5% derate, slow and fast Liberty | 0 ns or more | 0.430 ns slow, 0.181 ns fast | | | flow |
+| trim DAC: every set bit raises d2's share; step from code 15 to 16 | sign +1; 0.5 of bit 0 or more (own) | +1; 1.000 | +1; 1.000 | +1; 1.000 | dac |
 
 The drawn blocks, each judged alone by its own configuration (`signoff run signoff/dryref_qpair.toml` and the like) and by the project's rule measure (`make test-rules`):
 
@@ -61,7 +64,7 @@ The drawn blocks, each judged alone by its own configuration (`signoff run signo
 | dryref_rptat | 24 + 16 equal rppd units interleaved, a dummy at each end | 2587 um2 | clean, match | no N+ area |
 | dryref_inpair | 2 x 6 fingers in ABBA order, a dummy at each end | 272 um2 | clean, match | 5.4 um |
 
-Every row of the specification is built, and signoff/pending is empty. The datasheet (doc/datasheet.rst) has the curves behind these rows and the output noise, an estimate from .noise (`make noise`). The runs at the crossings of the specification's ranges are in doc/notes/crossings.md. CI is not near the 30 minutes that the specification aims at (doc/notes/ci.md).
+Every row of the specification is built, and signoff/pending is empty. The datasheet (doc/datasheet.rst) has the curves behind these rows and the output noise, an estimate from .noise (`make noise`). The runs at the crossings of the specification's ranges are in doc/notes/crossings.md. The check run of commit 1b71031 took 25.3 minutes on eight cores and 180 CPU-minutes: within 30 minutes, and not yet within the 150 CPU-minutes that a 2-core machine needs for margin (doc/notes/ci.md).
 
 ## Commands
 

@@ -16,7 +16,42 @@ The charge tolerance was the lever. The benches had run at chgtol=1e-16, against
 |---|---|---|
 | 1, commit 598ac6c | KLU in the transient benches; cal to 170 us, startup to 1100 us, loadstep to 120 us, trim to 8 us a code from 40 us (each with a check that vref or the trip point has settled where it is read); tc's calibrating transient at a 50 ns step limit; calmodel at the logic's timing with fixed codes and a closed loop of three codes instead of a second search; the DAC faults aimed at the dac block bench | `signoff run signoff/dryref.toml` on a clean clone while up to eight other runs shared the machine: 2798 s wall, 278 CPU-minutes. KLU gave the same figures and 10 to 30% less time in cal and startup; tc at slow_cold failed, its dc sweep with KLU ending in 'timestep too small' at 85 C, so tc went back to the sparse solver; calmodel's sample 4 had no first-stage reading in its window (doc/notes/calmodel.md). The faults were caught in 17 s. calmodel took about 3 minutes a sample and startup about 17 minutes a corner |
 | 2, commit dd8cc2f | the charge tolerance above, with cal and startup through benches/retry.tcl; startup to 1060 us; loadstep at a 20 ns step limit first; calmodel's code 16 on the dvdd ramp and one fixed-code period fewer | `.ci/run` on a clean clone with an empty HOME and a copy of shared/ beside it: exit 0 after 1980 s wall, 213.6 CPU-minutes (12756 s user, 61 s system). SIGNOFF PASS for dryref (43 of 43 items in 1873 s, the three faults caught in 14 s) and for the three drawn blocks, and the lock compared equal. For the last 15 minutes of it the machine also ran up to eight test runs of attempt 3, so both times are high. startup took 438 to 471 s a corner (from about 1100 s) and cal 161 to 270 s |
-| 3, commit 234ef66 | calmodel and tc at a 200 ns step limit first, with breakpoints at each code change and 10 ns after it (a step as long as the limit across the trim pins' 10 ns edge had stalled xq3 at 60 and 70 us); trim tries 1e-15 before 1e-16 | the check run below |
+| 3, commit 234ef66 | calmodel and tc at a 200 ns step limit first, with breakpoints at each code change and 10 ns after it (a step as long as the limit across the trim pins' 10 ns edge had stalled xq3 at 60 and 70 us); trim tries 1e-15 before 1e-16 | `.ci/run` as above, with no other job on the machine: exit 0 after 1660 s wall, 202.1 CPU-minutes (12067 s user, 61 s system). SIGNOFF PASS for dryref (43 of 43 items in 1549 s, the faults caught in 18 s) and for the three drawn blocks, the lock equal. calmodel took 94 minutes of run time, 78 to 350 s a sample: 20 of the 30 samples stalled in the supply ramp at the first limit, 6 to 11 us in, and ran at 50 ns, some at 1e-15 or 1e-16 after three or four stalls. Samples that ran at the first limit took 80 to 110 s |
+| 4, commit 1b71031 | calmodel's supplies ramped over 2 us instead of 20 us: of four samples that had stalled at every limit in their ramp, three ran through it at 200 ns and 1e-14 | the check run below |
+
+## Check run of commit 1b71031
+
+`.ci/run` on a clean clone of commit 1b71031 with an empty HOME and a copy of shared/ beside it, with no other job on the machine, timed as `command time -f "%e %U %S" bash .ci/run`: exit 0 after 1517 s wall (25.3 minutes), 10723 s user and 61 s system, so 179.7 CPU-minutes. SIGNOFF PASS for dryref (43 of 43 items in 1390 s; the three faults caught in 16 s by dac_steering, dac_msb_step and logic_failures) and for dryref_qpair, dryref_rptat and dryref_inpair; the lock check compared equal. The project tests passed (logic 1795 checks, measure 149 cases, retry 39, calmodel 36, modeltc 53, flow 30, rule measure 53). The clone's tree was clean afterwards.
+
+Run time of each bench, from the files in its run folders (each run is one ngspice thread, so its wall time is its CPU time within a few percent):
+
+| bench | runs | minutes | a run | step limit and charge tolerance used |
+|---|---|---|---|---|
+| calmodel | 30 | 61.7 | 89 to 292 s | 200 ns and 1e-14 in 23 samples, 50 ns and 1e-14 in 4, 50 ns and 1e-15 in 3 |
+| tc | 6 | 24.5 | 132 to 521 s | 200 ns and 1e-14 at tt and fast_hot; 10 ns and 1e-14 at slow_cold, after three stalls in the ramp |
+| startup | 3 | 23.7 | 455 to 502 s | 500 ns and 1e-14 |
+| trim | 3 | 13.8 | 211 to 328 s | |
+| loop | 3 | 10.8 | 109 to 421 s | the seeded operating point at slow_cold |
+| cal | 3 | 9.6 | 161 to 251 s | 100 ns and 1e-14; 1e-15 at tt after a stall at 3.3 us |
+| loadstep | 3 | 8.5 | 101 to 298 s | 20 ns and 1e-14; 10 ns and 1e-16 at slow_cold |
+| latch | 3 | 7.3 | 145 to 149 s | |
+| lsup | 3 | 5.0 | 97 to 103 s | |
+| psrr | 3 | 3.7 | 65 to 93 s | |
+| bias_kick | 3 | 2.4 | 41 to 54 s | |
+| flow | 1 | 1.9 | 112 s | |
+| latch_ramp | 3 | 1.8 | 32 to 42 s | |
+| modeltc | 1 | 1.2 | 71 s | |
+| dac, bias, bias_ramp, bias_temp, logic | 13 | 1.3 | under 10 s | |
+| spec check, all benches | 77 | 177.2 | | |
+
+The faults (six dac runs and one logic run), the three drawn blocks' configurations and the project's own tests add about 2.5 minutes.
+
+The run is within 30 minutes on eight cores, with startup's three runs, which start first, ending after 8 minutes, and calmodel's samples spread over the rest. It is not within 150 CPU-minutes. On a 2-core machine the same work would take about 90 minutes of the 120 that CI allows, with less margin than the budget asks for, and every bench that the next issues add comes on top. What is left, and why:
+
+- calmodel is a third of the total. A sample that runs at the first limit takes 90 to 110 s, of which about 10 events (four trial codes, a fixed code, the hand-over and two closed-loop codes) cost 150 to 300 points each; 7 of 30 samples still stall in the ramp at 200 ns and fall back to 50 ns, at 150 to 290 s. A closed loop solved by operating points would save about a quarter, but those solves failed after the calibrating transient (doc/notes/calmodel.md).
+- startup's cost is its 212 clock edges at about 55 points each with the default charge tolerance (13,500 to 14,300 points a run); the clock and the logic run through the whole 1 ms ramp, as in the IP.
+- tc at slow_cold stalls in its 20 us ramp at every limit from 200 to 20 ns and runs at 10 ns, 430 to 520 s a run against 130 to 250 s at the other corners.
+- The small benches (latch at a 1 ns step limit for 92 us, lsup at 1 ns for 30 us) add 15 minutes; their step limits were set where runs at the crossings stalled (doc/notes/crossings.md).
 
 ## Check run of commit 2a5fe9d
 
