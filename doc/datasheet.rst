@@ -240,7 +240,7 @@ figure comes from the `signoff run signoff/dryref.toml` of the CI check of commi
      - 1.46 uV/sqrt(Hz), 483 uV rms
      -
      -
-     - `signoff sim datasheet/dryref_datasheet.toml noise --corner tt` on commit 1bef697, extracted core, .noise estimate
+     - `signoff sim datasheet/dryref_datasheet.toml noise --corner tt` on commit 1b71031, extracted core, .noise estimate
    * - logic bench failures, unknown outputs after reset
      - 0, 0
      - 0, 0
