@@ -41,9 +41,9 @@ ct1 trim1 0 10p
 ct0 trim0 0 10p
 vclk clk 0 0
 
-* breakpoints at each pause and 10 ns after it: ngspice takes its first steps after a code
-* change short whatever the step limit, and a step as long as the limit across the 10 ns edge
-* stalled the bias block's xq3
+* breakpoints at each pause and 10 ns after it, so that ngspice's first steps after a code
+* change stay short whatever the step limit: a step as long as the limit across the 10 ns
+* edge stalled the bias block's xq3
 vmark mark 0 pwl(0 0 50u 0 50.01u 0 60u 0 60.01u 0 70u 0 70.01u 0 80u 0 80.01u 0 90u 0 90.01u 0
 + 100u 0 100.01u 0 112u 0 112.01u 0 120u 0 120.01u 0 128.1u 0)
 rmark mark 0 1k
@@ -69,8 +69,8 @@ let first_kept = 0
 compose pauses values 50e-6 60e-6 70e-6 80e-6 90e-6 100e-6 112e-6 120e-6
 let t_last = 128e-6
 
-* benches/retry.tcl sets the step limit, and runs the deck again with another when ngspice
-* stalls in the bias block's xq3 at zero bias during the ramp
+* benches/retry.tcl sets the step limit and the charge tolerance from its list, and runs the
+* deck again with the next pair when ngspice stalls in an npn13g2 during the ramp
 set max_step = 50n
 let t_stop = pauses[0]
 stop when time > $&t_stop
