@@ -39,7 +39,7 @@ signoff runs the bench as `tclsh benches/calmodel.tcl`. It runs the deck through
 | untrimmed vref | vref at code 16; benches/calmodel_tb.sv sets Q2's effective unit count by bisection so that the model gives it at the closed-loop input of code 16 |
 | weight | least-squares slope of vref against v(inp) - v(inn); the testbench scales RL1 and RL2 together until the model's weight equals it |
 
-The trip code is continuous and comes from the first stage alone. The second stage trips where d2 - d1 reaches 77 mV, and near the trip d2 - d1 rises 70.5 mV a code. Both are design values read from the sample without mismatch at tt, from a calibration-state walk of codes 0 to 31 at 4 us a code (out crossed avdd/2 at d2 - d1 = 77 mV while settling from code 16 to 17; the slope is that of codes 10 to 17). Readings between -0.8 and +0.3 V are taken as linear; outside that window the first stage's swing compresses them. The trip code is interpolated between the two readings that bracket 77 mV when both lie in the window, and otherwise found from the reading in the window nearest 77 mV with the design slope. The model's own successive approximation then finds its code from this offset, with no use of the transistors' decisions. The other parameters are the nominal design values of model/design.tcl, not block runs. The testbench runs the calibration through rtl/dryref_cal.sv at 100 kHz and prints model_code and cal_error_mv (vref minus 1.220 V at the model's code). calmodel.tcl adds step_mv, weight, trip_code, offset_cal_mv, model_units, model_load_scale, model_weight, model_code_difference (the model's code minus cal_code) and cal_model_difference_mv (cal_error_mv minus cal_dc_error_mv).
+The trip code is continuous and comes from the first stage alone. The second stage trips where d2 - d1 reaches 76.8 mV, and below the trip d2 - d1 rises 70.9 mV a code. Both are design values of the part without mismatch at tt, from `make cal-transfer` (benches/cal_transfer.sp: calibrating, codes 8 to 24 at 8 us a code, d2 - d1 read where out falls through avdd/2, and the slope over the codes up to 0.3 V below that level). On commit 570aff9 it printed trip_x_v = 0.0768 V and gain_v = 0.0709 V; its measurement is tested in tests/measure.tcl on tests/cases/cal_transfer_known.cir. Readings between -0.8 and +0.3 V are taken as linear; outside that window the first stage's swing compresses them. The trip code is interpolated between the two readings that bracket 77 mV when both lie in the window, and otherwise found from the reading in the window nearest 77 mV with the design slope. The model's own successive approximation then finds its code from this offset, with no use of the transistors' decisions. The other parameters are the nominal design values of model/design.tcl, not block runs. The testbench runs the calibration through rtl/dryref_cal.sv at 100 kHz and prints model_code and cal_error_mv (vref minus 1.220 V at the model's code). calmodel.tcl adds step_mv, weight, trip_code, offset_cal_mv, model_units, model_load_scale, model_weight, model_code_difference (the model's code minus cal_code) and cal_model_difference_mv (cal_error_mv minus cal_dc_error_mv).
 
 When the model's code equals the transistors' code, cal_error_mv is the model's vref at the same code as cal_dc_error_mv and differs from it only by the model's error there. The two figures part where the codes part, which the row cal_model_codes holds to one code.
 
