@@ -51,7 +51,7 @@ The plan was reviewed for faults before design work started. The table keeps eac
      - An inverted sign anywhere in the decision path drives the code to an end.
      - medium
      - Own rows hold the code to 12 to 19 at every corner.
-     - cal_code, startup_code and tc_code rows; the planted fault dac_steering_swapped.
+     - cal_code, startup_code and tc_code rows; the planted fault dac_steering_swapped, caught by the dac bench's row dac_steering at every corner.
    * - DR9
      - A step that grows with temperature leaves a 27 C code wrong at the ends.
      - medium
