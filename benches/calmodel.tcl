@@ -197,8 +197,11 @@ proc main {root arguments} {
     if {[llength $arguments] == 2 && [lindex $arguments 0] eq "-figures"} {
         set text [read_text [lindex $arguments 1]]
     } elseif {[llength $arguments] == 0} {
+        # a stall in the supply ramp comes at the same time whatever the step limit, so the
+        # charge tolerance changes before the limit does
         set text [exec tclsh [file join $root benches retry.tcl] \
-            [file join $root benches calmodel.sp] 200n/1e-14 50n/1e-14 50n/1e-15 50n 20n 35n 2>@stderr]
+            [file join $root benches calmodel.sp] 500n/1e-14 500n/1e-15 200n/1e-14 200n/1e-15 \
+            50n/1e-14 50n/1e-15 50n 20n 35n 2>@stderr]
     } else {
         error "usage: tclsh benches/calmodel.tcl ?-figures FILE?"
     }

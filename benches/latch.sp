@@ -1,7 +1,7 @@
 dryref_latch testbench
 .csparam vddc = {vdd}
 .csparam dvddc = {dvdd}
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 chgtol=1e-16
 
 vdig dvdd 0 {dvdd}
 vclk clksrc 0 pulse({dvdd} 0 5u 10n 10n 4.99u 10u)
@@ -39,10 +39,13 @@ xready avddr dvdd inr avddr clkr qr 0 dryref_latch
 .control
 let half = dvddc/2
 save clk q qi qr vdata#branch vidle#branch vready#branch
-* keep the step at 1 ns or less: with 5 ns steps the solver once flipped the slave loop while s
-* switched and the clock was high, and with 2 ns it stalled on a rising clock edge at ss, -40 c
-* and 3.6 v (60 us, node clkr), where 1 and 1.5 ns ran through
-tran 5n 92u 0 1n
+* a charge tolerance of 1e-16 and a 20 ns step limit. at ngspice's default of 1e-14 the step
+* control does not see the charge on the latch's femtofarad nodes, so the step had to be held
+* at 1 ns (92,000 steps): with 5 ns the solver once flipped the slave loop while s switched and
+* the clock was high, and with 2 ns it stalled on a rising clock edge at ss, -40 c and 3.6 v.
+* at 1e-16 the steps shrink where the latch switches by themselves: about 7,800 steps, every
+* decision right at the three corners and the four crossings of crossings/dryref_crossings.toml
+tran 5n 92u 0 20n
 
 * decisions, checked from 1 us after each falling edge to the next one
 compose expect values 0 1 0 1 1 0 1 0 1

@@ -1,7 +1,7 @@
 dryref_latch power-up testbench
 .csparam vddc = {vdd}
 .csparam dvddc = {dvdd}
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 chgtol=1e-16
 
 * dvdd up from the start, avdd ramps over 1 ms
 * in and calh are tied to avdd as in the ready instance, the worst case
@@ -15,7 +15,9 @@ xramp avdd dvdd avdd avdd clk q 0 dryref_latch
 .control
 let half = dvddc/2
 save avdd clk q
-tran 20n 1.1m
+* a 200 ns step limit with a charge tolerance of 1e-16, as in the latch bench: the 20 ns print
+* step had limited the run to 55,000 steps, and the figures came out equal with 22,000
+tran 20n 1.1m 0 200n
 
 let early = v(avdd) lt 1.5
 let falsehigh = vecmax(early*(v(q) gt half))

@@ -6,14 +6,14 @@ dryref loop gain at the amplifier's drive to vref
 
 * closed loop, code 16, clock parked, logic inputs through 1 kohm
 * the supplies, cal and trim4 follow their pwl in the seeding transient of benches/retry.tcl only
-vavdd avdd 0 dc {vdd} pwl(0 0 10u {vdd})
-vdvdd dvdd 0 dc {dvdd} pwl(0 0 10u {dvdd})
+vavdd avdd 0 dc {vdd} pwl(0 0 2u {vdd})
+vdvdd dvdd 0 dc {dvdd} pwl(0 0 2u {dvdd})
 * the seeding transient holds cal high through the ramp, so that the core starts at the full
 * supply, as it does after a calibration; with the core starting on the ramp, the seed stalled
 * in the npn arrays at -40 c at every step limit
-vcal cals 0 dc 0 pwl(0 0 10u {dvdd} 20u {dvdd} 20.01u 0)
+vcal cals 0 dc 0 pwl(0 0 2u {dvdd} 12u {dvdd} 12.01u 0)
 rcal cals cal 1k
-vt4 t4s 0 dc {dvdd} pwl(0 0 10u {dvdd})
+vt4 t4s 0 dc {dvdd} pwl(0 0 2u {dvdd})
 rt4 t4s trim4 1k
 vt3 t3s 0 0
 rt3 t3s trim3 1k

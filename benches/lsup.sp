@@ -39,9 +39,11 @@ xloadsll ysll 0 cap_cmim w=5.77u l=5.77u
 let ha = dvddc/2
 let hy = vddc/2
 
-* delay and levels
+* delay and levels. a 20 ns step limit: without one, ngspice took the 1 ns print step as its
+* limit, 30,000 steps where the edges need a few hundred; at the three corners 20 ns gave the
+* delay within 0.003 ns and the static current within 0.02 pA of the 1 ns runs
 save a yh yl vavdd#branch afast yfhh yfhl yflh yfll aslow yshh yshl yslh ysll
-tran 1n 30u
+tran 1n 30u 0 20n
 meas tran d1 trig v(a) val=$&ha rise=1 targ v(yh) val=$&hy rise=1
 meas tran d2 trig v(a) val=$&ha rise=1 targ v(yl) val=$&hy fall=1
 meas tran d3 trig v(a) val=$&ha fall=1 targ v(yh) val=$&hy fall=1
@@ -62,7 +64,9 @@ echo "lsup_static_na = $&istatic"
 * power-up follow
 * the figure is the highest avdd at which any output is more than 10 % of
 * avdd away from its final level, so it must stay below 1.5 V
-tran 20n 1.1m
+* a 200 ns step limit on the 1 ms ramp: the 20 ns print step had limited it to 55,000 steps,
+* and 200 ns gave the follow figures within 5 mV of avdd at the three corners
+tran 20n 1.1m 0 200n
 let wrongf = (v(yfhh) lt 0.9*v(afast)) + (v(yfhl) gt 0.1*v(afast)) + (v(yflh) gt 0.1*v(afast)) + (v(yfll) lt 0.9*v(afast))
 let wrongs = (v(yshh) lt 0.9*v(aslow)) + (v(yshl) gt 0.1*v(aslow)) + (v(yslh) gt 0.1*v(aslow)) + (v(ysll) lt 0.9*v(aslow))
 let followf = vecmax((wrongf gt 0)*v(afast))

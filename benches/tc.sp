@@ -3,11 +3,13 @@ dryref temperature coefficient, trim frozen at the 27 C code
 .options method=gear reltol=1e-4 itl1=1000 itl4=200 chgtol=1e-16
 .param code=16 calon=1 search=1 tr=10n
 
-* supplies: dc for the closed loop, a 20 us ramp for the calibration-state transient, which
+* supplies: dc for the closed loop, a 2 us ramp for the calibration-state transient, which
 * starts from rest at 27 C. benches/retry.tcl takes its step limit from a list, because the bias
-* block's xq3 can stall ngspice during the ramp at one limit and not at another
-vavdd avdd 0 dc {vdd} pwl(0 0 20u {vdd})
-vdvdd dvdd 0 dc {dvdd} pwl(0 0 20u {dvdd})
+* block's xq3 can stall ngspice during the ramp at one limit and not at another; over a 20 us
+* ramp, slow_cold stalled at every limit from 200 to 20 ns and ran at 10 ns, and over 2 us it
+* runs at the first
+vavdd avdd 0 dc {vdd} pwl(0 0 2u {vdd})
+vdvdd dvdd 0 dc {dvdd} pwl(0 0 2u {dvdd})
 vcal cals 0 {dvdd*calon}
 rcal cals cal 1k
 

@@ -5,10 +5,10 @@ dryref trim sweep, closed loop
 * the trim bits count from 0 to 31, one code every 8 us after a 40 us start at code 0,
 * at dvdd levels with 10 ns edges through 1 kohm; bit k is a pulse of period 2**(k+1) codes
 .param t0=40u tc=8u tr=10n
-* supplies ramp over 10 us and the run starts from rest (uic): the closed-loop operating point
+* supplies ramp over 2 us and the run starts from rest (uic): the closed-loop operating point
 * of the whole circuit does not always converge, and the circuit starts itself well before t0
-vavdd avdd 0 pwl(0 0 10u {vdd})
-vdvdd dvdd 0 pwl(0 0 10u {dvdd})
+vavdd avdd 0 pwl(0 0 2u {vdd})
+vdvdd dvdd 0 pwl(0 0 2u {dvdd})
 vcal cal 0 0
 vt0 t0s 0 pulse(0 {dvdd} {t0+tc} {tr} {tr} {tc-tr} {2*tc})
 vt1 t1s 0 pulse(0 {dvdd} {t0+2*tc} {tr} {tr} {2*tc-tr} {4*tc})
@@ -29,9 +29,10 @@ xcload vref 0 cap_cmim w=57.7u l=57.7u
 * show that it had settled
 .control
 save v(xdut.xbody.inp) v(xdut.xbody.inn) v(vref)
-* a 0.2 us step limit stalled ngspice at a trim edge at -40 c, and 50 and 35 ns stalled in the
-* bias block's xq3 during the ramp at ss, -40 c and 3.6 v, where 20 ns ran through; the bench
-* runs through benches/retry.tcl, which sets max_step from its list
+* ngspice can stall in the bias block's xq3 at one step limit and charge tolerance and not at
+* another: in the ramp (at -40 c near 1 us, avdd near 1.5 v) and once at a trim edge (-40 c,
+* 64 us, 200 ns and the default charge tolerance); the bench runs through benches/retry.tcl,
+* which sets both from its list
 set max_step = 50n
 tran 20n 297u 0 $max_step uic
 let diff = v(xdut.xbody.inp) - v(xdut.xbody.inn)

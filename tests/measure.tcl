@@ -247,10 +247,18 @@ check loadstep_first_rings $figures load_settle_us 0.87 0.015
 set figures [run_case loadstep_damped $step_circuit {opposite1 0 opposite2 0} $step_control]
 check loadstep_damped $figures ring_ratio 0 0.001
 
+# load step: vref must be still where the levels are read; 3 uV of drift over the last 5 us
+# passes and is read, 10 uV there or before the first edge stops the run
+set figures [run_case loadstep_small_drift $step_circuit {tail 3u} $step_control]
+check loadstep_small_drift $figures drift_uv 2.94 0.05
+check loadstep_small_drift $figures ring_ratio 0.4 0.01
+expect_failure loadstep_drift_end {run_case loadstep_drift_end $step_circuit {tail 10u} $step_control}
+expect_failure loadstep_drift_before {run_case loadstep_drift_before $step_circuit {lead 10u} $step_control}
+
 # load step: a missing node or a short run must stop it
 set broken [string map {"vref vref 0" "vref vother 0"} $step_circuit]
 expect_failure loadstep_missing_vref {run_case loadstep_missing_vref $broken {} $step_control}
-set short [string map {"tran 10n 120u" "tran 10n 100u"} $step_control]
+set short [string map {"tran 10n 65.1u" "tran 10n 60u"} $step_control]
 expect_failure loadstep_run_short {run_case loadstep_run_short $step_circuit {} $short}
 
 # trim: the largest step and the smaller span, with the odd step at either end
