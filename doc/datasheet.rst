@@ -104,7 +104,7 @@ Every transistor figure below comes from the whole circuit (every block as trans
 logic acting where the row says so) with the three drawn blocks (dryref_qpair, dryref_rptat,
 dryref_inpair) taken from their capacitance extraction and the other blocks as schematics with
 estimated wire loads, called "extracted core" here. Unless the run column says otherwise, a
-figure comes from the `signoff run signoff/dryref.toml` of the CI check of commit 1b71031.
+figure comes from the `signoff run signoff/dryref.toml` of the CI check of commit 8f8e88b.
 
 .. list-table::
    :header-rows: 1
@@ -130,8 +130,8 @@ figure comes from the `signoff run signoff/dryref.toml` of the CI check of commi
    * - calibration done, vref within 1 mV, from the start of a 10 us ramp
      - 300 us
      - 103.3 us
-     - 103.4 us
-     - 102.9 us
+     - 103.5 us
+     - 102.8 us
      - cal, extracted core
    * - supply current from avdd, logic idle
      - 40 uA (tt)
@@ -184,7 +184,7 @@ figure comes from the `signoff run signoff/dryref.toml` of the CI check of commi
    * - 2 uA load step: peak, settling to 0.1 mV
      -
      - 3.13 mV, 0.48 us
-     - 3.31 mV, 0.55 us
+     - 3.30 mV, 0.56 us
      - 2.94 mV, 0.44 us
      - loadstep, extracted core
    * - trim span each side, input-referred
@@ -305,7 +305,7 @@ Loop gain and phase at tt, loop opened at vref (loop bench):
 
 .. image:: img/loop_gain.png
 
-vref at tt with a 2 uA load switched on at 40 us and off at 80 us, 10 ns edges (loadstep bench):
+vref at tt with a 2 uA load switched on at 25 us and off at 45 us, 10 ns edges (loadstep bench):
 
 .. image:: img/loadstep.png
 

@@ -135,7 +135,7 @@ plot '$table' using (\$1*1e6):2 with lines lw 2 title 'vref', '$table' using (\$
 set output '[file join $out loadstep.png]'
 set xlabel 'time (us)'
 set ylabel 'vref (mV)'
-plot \[35:120\] '$table' using (\$1*1e6):(\$2*1000) with lines lw 2 title 'vref'
+plot \[20:65\] '$table' using (\$1*1e6):(\$2*1000) with lines lw 2 title 'vref'
 "
 
     # the 31 trim steps at tt

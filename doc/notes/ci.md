@@ -10,6 +10,12 @@ The CPU time of a run is set by the number of time points that ngspice takes on 
 
 The charge tolerance was the lever. The benches had run at chgtol=1e-16, against ngspice's default of 1e-14, since it cured stalls at slow_cold. With 1e-14 the same edges take 61% fewer points (1131 against 2910 in the bench above), and the figures of cal, startup, trim, tc and calmodel came out equal to the 1e-16 runs in every printed digit, at every corner where the run went through. At 1e-14 some runs stall in the ramp, between 3 and 12 us (cal at tt, tc, trim at -40 and 85 C, loadstep at slow_cold), so benches/retry.tcl now takes a charge tolerance with each step limit of its list and falls back to the limits that ran before; a stall in the ramp costs a few seconds. At 1e-15, startup stalled at fast_hot at 642 us, so startup goes from 1e-14 straight to 1e-16.
 
+Where a step limit or ngspice's default limit sets the count, the points are a floor that the circuit does not ask for. `tran TSTEP TSTOP` without a limit takes the smaller of TSTEP and a fiftieth of the run as its limit, so lsup's `tran 1n 30u` ran 30,000 steps and its `tran 20n 1.1m` 55,000; loadstep at a 20 ns limit over 120 us and trim at 50 ns over 297 us ran within a few percent of their floors (6,266 points against 6,000, 9,526 against 5,940 plus the code steps). A profile of one calmodel sample at a 200 ns limit (2,427 points, 13,070 Newton iterations, 760 rejected steps, 56 of 84 s in loading the matrix) put 450 points in the 2 us supply ramp, 50 points in each quiet 10 us, and about 150 to 300 at each code change, 60 of them in the 2 ns in which the level shifters and the DAC switches turn over.
+
+The charge tolerance also decides what the step control sees. Each capacitor's charge error is held under reltol times its charge plus chgtol, so at 1e-14 C a femtofarad node that swings 1 V is not watched at all: the latch benches had to hold the step at 1 ns (doc/notes/latch.md), where at 1e-16 the steps shrink by themselves where the latch switches. The same holds for small ringing: a load step's ringing of 0.2 mV on vref is under the tolerance, so loadstep keeps its 20 ns limit (at 200 ns its ring ratio read 0.068 against 0.060).
+
+ngspice's `meas` keeps seven significant digits (1.227551e+00), so a difference of two readings of vref is good to about 1 uV; the benches read small differences on a signal less a constant, as loadstep's drift check does.
+
 ## Attempts
 
 | attempt | what changed | what it gave |
@@ -18,40 +24,45 @@ The charge tolerance was the lever. The benches had run at chgtol=1e-16, against
 | 2, commit dd8cc2f | the charge tolerance above, with cal and startup through benches/retry.tcl; startup to 1060 us; loadstep at a 20 ns step limit first; calmodel's code 16 on the dvdd ramp and one fixed-code period fewer | `.ci/run` on a clean clone with an empty HOME and a copy of shared/ beside it: exit 0 after 1980 s wall, 213.6 CPU-minutes (12756 s user, 61 s system). SIGNOFF PASS for dryref (43 of 43 items in 1873 s, the three faults caught in 14 s) and for the three drawn blocks, and the lock compared equal. For the last 15 minutes of it the machine also ran up to eight test runs of attempt 3, so both times are high. startup took 438 to 471 s a corner (from about 1100 s) and cal 161 to 270 s |
 | 3, commit 234ef66 | calmodel and tc at a 200 ns step limit first, with breakpoints at each code change and 10 ns after it (a step as long as the limit across the trim pins' 10 ns edge had stalled xq3 at 60 and 70 us); trim tries 1e-15 before 1e-16 | `.ci/run` as above, with no other job on the machine: exit 0 after 1660 s wall, 202.1 CPU-minutes (12067 s user, 61 s system). SIGNOFF PASS for dryref (43 of 43 items in 1549 s, the faults caught in 18 s) and for the three drawn blocks, the lock equal. calmodel took 94 minutes of run time, 78 to 350 s a sample: 20 of the 30 samples stalled in the supply ramp at the first limit, 6 to 11 us in, and ran at 50 ns, some at 1e-15 or 1e-16 after three or four stalls. Samples that ran at the first limit took 80 to 110 s |
 | 4, commit 1b71031 | calmodel's supplies ramped over 2 us instead of 20 us: of four samples that had stalled at every limit in their ramp, three ran through it at 200 ns and 1e-14 | the check run below |
+| 5, commit 8f8e88b | tc, trim and loadstep ramp their supplies over 2 us, as calmodel does; loadstep's edges at 25 and 45 us with 20 us windows (a 65 us run instead of 120 us), with a check that vref moves by less than 5 uV over the 5 us before each edge and before each window's end; step limits raised where a fixed limit or the print step had set the count: trim 200 ns first (from 50), cal 200 ns (100), startup 1 us (500 ns), calmodel 500 ns (200), lsup 20 and 200 ns (the 1 and 20 ns print steps); latch and latch_ramp at chgtol 1e-16 with 20 and 200 ns limits (from 1 and 20 ns at the default); loop's seeding transient 40 us on a 2 us ramp (80 us on 10 us); calmodel's retry list changes the charge tolerance before the limit, since a ramp stall comes at the same time at every limit | the check run below: 138.9 CPU-minutes and 19.7 minutes on eight cores. Trials before it, `signoff sim` of one bench: tc ran at its first limit at every corner and supply (slow_cold 200 s against 521 s at 10 ns) with every figure equal; trim at 200 ns gave the figures of the 50 ns runs; loadstep at slow_cold ran at 20 ns and 1e-14 where it had needed 10 ns and 1e-16 (ring ratio 0.0535 against 0.0523); the latch bench took 27 s for the three corners against 145 s a corner, every decision right at the three corners and the four crossings; calmodel samples 1 to 6 at 500 ns gave every printed figure of the 200 ns runs with 13% fewer points. Tried and not kept: a 200 ns limit for loadstep (ring ratio 0.068 against 0.060, above); the bias_kick bench at 200 ns (9,200 to 9,900 points against 7,500 at 20 ns); calmodel's supplies over 1 us (more points than over 2 us, and stalls at 50 and 100 us); loop's operating point always from the seed (the seeded operating point at tt took more than 4.5 minutes, where the whole run from ngspice's own start takes about 110 s) |
 
-## Check run of commit 1b71031
+## Check run of commit 8f8e88b
 
-`.ci/run` on a clean clone of commit 1b71031 with an empty HOME and a copy of shared/ beside it, with no other job on the machine, timed as `command time -f "%e %U %S" bash .ci/run`: exit 0 after 1517 s wall (25.3 minutes), 10723 s user and 61 s system, so 179.7 CPU-minutes. SIGNOFF PASS for dryref (43 of 43 items in 1390 s; the three faults caught in 16 s by dac_steering, dac_msb_step and logic_failures) and for dryref_qpair, dryref_rptat and dryref_inpair; the lock check compared equal. The project tests passed (logic 1795 checks, measure 149 cases, retry 39, calmodel 36, modeltc 53, flow 30, rule measure 53). The clone's tree was clean afterwards.
+`.ci/run` on a clean clone of commit 8f8e88b with an empty HOME and a copy of shared/ beside it, with no other job on the machine, timed as `command time -f "%e %U %S" bash .ci/run`: exit 0 after 1180 s wall (19.7 minutes), 8277 s user and 55 s system, so 138.9 CPU-minutes. SIGNOFF PASS for dryref (43 of 43 items in 1060 s; the three faults caught in 22 s by dac_steering, dac_msb_step and logic_failures) and for dryref_qpair, dryref_rptat and dryref_inpair; the lock check compared equal. The project tests passed (logic 1795 checks and 41 cases, measure 153 cases, retry 39, calmodel 36, modeltc 53, flow 30, rule measure 53). The clone's tree was clean afterwards. Of the 162 figures in signoff's values.csv, 144 equal those of the check run of commit 1b71031; the 18 that moved are the settling times of cal (102.84 to 103.45 us, from 102.94 to 103.47), the load step's ring ratio (0.0535 at slow_cold, now at 20 ns and 1e-14, from 0.0523 at 10 ns and 1e-16; 0.0600 and 0.0706 elsewhere, equal within 0.0001), the latch's and the level shifter's idle currents and follow levels (within 0.02 pA and 5 mV), trim's step at 85 C in its fifth digit, and the 3-sigma figures of cal_error and precal_error in their sixth digit.
 
 Run time of each bench, from the files in its run folders (each run is one ngspice thread, so its wall time is its CPU time within a few percent):
 
 | bench | runs | minutes | a run | step limit and charge tolerance used |
 |---|---|---|---|---|
-| calmodel | 30 | 61.7 | 89 to 292 s | 200 ns and 1e-14 in 23 samples, 50 ns and 1e-14 in 4, 50 ns and 1e-15 in 3 |
-| tc | 6 | 24.5 | 132 to 521 s | 200 ns and 1e-14 at tt and fast_hot; 10 ns and 1e-14 at slow_cold, after three stalls in the ramp |
-| startup | 3 | 23.7 | 455 to 502 s | 500 ns and 1e-14 |
-| trim | 3 | 13.8 | 211 to 328 s | |
-| loop | 3 | 10.8 | 109 to 421 s | the seeded operating point at slow_cold |
-| cal | 3 | 9.6 | 161 to 251 s | 100 ns and 1e-14; 1e-15 at tt after a stall at 3.3 us |
-| loadstep | 3 | 8.5 | 101 to 298 s | 20 ns and 1e-14; 10 ns and 1e-16 at slow_cold |
-| latch | 3 | 7.3 | 145 to 149 s | |
-| lsup | 3 | 5.0 | 97 to 103 s | |
-| psrr | 3 | 3.7 | 65 to 93 s | |
-| bias_kick | 3 | 2.4 | 41 to 54 s | |
-| flow | 1 | 1.9 | 112 s | |
-| latch_ramp | 3 | 1.8 | 32 to 42 s | |
-| modeltc | 1 | 1.2 | 71 s | |
-| dac, bias, bias_ramp, bias_temp, logic | 13 | 1.3 | under 10 s | |
-| spec check, all benches | 77 | 177.2 | | |
+| calmodel | 30 | 52.9 | 82 to 178 s | 500 ns and 1e-14 in 24 samples; 500 ns and 1e-15 in 6, after a stall in the ramp near 0.9 us (five samples) or at 70 us (sample 8) |
+| startup | 3 | 21.9 | 422 to 457 s | 1 us and 1e-14 |
+| tc | 6 | 15.2 | 127 to 198 s | 200 ns and 1e-14 at every corner and supply |
+| trim | 3 | 9.3 | 158 to 229 s | 200 ns and 1e-14 at 27 and 85 C; 100 ns and 1e-14 at -40 C after two stalls in the ramp |
+| cal | 3 | 9.3 | 141 to 253 s | 200 ns and 1e-14; 1e-15 at tt after a stall in the ramp |
+| loop | 3 | 9.1 | 117 to 298 s | the seeded operating point at slow_cold (seed at 100 ns) |
+| psrr | 3 | 3.9 | 64 to 102 s | |
+| loadstep | 3 | 3.4 | 64 to 74 s | 20 ns and 1e-14 |
+| bias_kick | 3 | 2.2 | 42 to 48 s | |
+| flow | 1 | 1.8 | 108 s | |
+| lsup | 3 | 1.6 | 31 to 34 s | |
+| modeltc | 1 | 1.4 | 82 s | |
+| latch_ramp | 3 | 1.1 | 19 to 27 s | |
+| latch | 3 | 1.1 | 17 to 24 s | |
+| dac, bias, bias_ramp, bias_temp, logic | 13 | 1.1 | under 10 s | |
+| spec check, all benches | 77 | 134.3 | | |
 
-The faults (six dac runs and one logic run), the three drawn blocks' configurations and the project's own tests add about 2.5 minutes.
+The faults (six dac runs and one logic run), the three drawn blocks' configurations and the project's own tests add about 4.6 minutes.
 
-The run is within 30 minutes on eight cores, with startup's three runs, which start first, ending after 8 minutes, and calmodel's samples spread over the rest. It is not within 150 CPU-minutes. On a 2-core machine the same work would take about 90 minutes of the 120 that CI allows, with less margin than the budget asks for, and every bench that the next issues add comes on top. What is left, and why:
+The run is within 30 minutes on eight cores and within 150 CPU-minutes, with 11 CPU-minutes to spare. On a 2-core machine the same work would take about 70 minutes of the 120 that CI allows. What is left, and why:
 
-- calmodel is a third of the total. A sample that runs at the first limit takes 90 to 110 s, of which about 10 events (four trial codes, a fixed code, the hand-over and two closed-loop codes) cost 150 to 300 points each; 7 of 30 samples still stall in the ramp at 200 ns and fall back to 50 ns, at 150 to 290 s. A closed loop solved by operating points would save about a quarter, but those solves failed after the calibrating transient (doc/notes/calmodel.md).
-- startup's cost is its 212 clock edges at about 55 points each with the default charge tolerance (13,500 to 14,300 points a run); the clock and the logic run through the whole 1 ms ramp, as in the IP.
-- tc at slow_cold stalls in its 20 us ramp at every limit from 200 to 20 ns and runs at 10 ns, 430 to 520 s a run against 130 to 250 s at the other corners.
-- The small benches (latch at a 1 ns step limit for 92 us, lsup at 1 ns for 30 us) add 15 minutes; their step limits were set where runs at the crossings stalled (doc/notes/crossings.md).
+- calmodel is 40% of the total. A sample that runs at its first limit takes 82 to 104 s (1,900 to 2,300 points): about 600 points in the supply ramp and 150 to 300 at each of the eight code changes. Samples with a stall in the ramp lose 10 to 25 s to it and run at 1e-15, which takes about a third longer. Cutting further means fewer code changes or a cheaper ramp; a 1 us ramp took more points, and the hand-over, where samples of earlier runs stalled (sample 8 of this run stalled at the code change at 70 us), changes with the hand-over repair that comes next.
+- startup's cost is its 212 clock edges at about 55 points each (13,000 points a run); the clock and the logic run through the whole 1 ms ramp, as in the IP. A 200 us piece of the bench gave 2,200 points with the logic and 1,424 with its outputs held by sources, so the co-simulated logic costs about 19 points and 9 rejected steps an edge.
+- tc runs six times, twice at fast_hot, because the VCE row reads it at 3.6 V at every corner and fast_hot's own supply is 3.6 V; the two runs give the same figures.
+- The benches that the next issues add (a brown-out bench, the loop at its largest load, a temperature sweep of each calmodel sample) are each of the size of loadstep, loop or tc; together they would use most of the 11 CPU-minutes left, so each needs the same care over its window, limits and ramp.
+
+## Check run of commit 1b71031
+
+`.ci/run` on a clean clone of commit 1b71031 with an empty HOME and a copy of shared/ beside it, with no other job on the machine: exit 0 after 1517 s wall (25.3 minutes), 10723 s user and 61 s system, so 179.7 CPU-minutes, over the budget. SIGNOFF PASS for dryref (43 of 43 items in 1390 s, the three faults caught in 16 s) and for the three drawn blocks; the lock compared equal. By bench, in minutes of run time: calmodel 61.7 (89 to 292 s a sample; 7 of 30 fell back to 50 ns after a stall), tc 24.5 (slow_cold at 10 ns after three stalls in its 20 us ramp, 430 to 520 s), startup 23.7, trim 13.8, loop 10.8, cal 9.6, loadstep 8.5, latch 7.3 (1 ns limit), lsup 5.0 (1 ns print step), psrr 3.7, bias_kick 2.4, flow 1.9, latch_ramp 1.8, modeltc 1.2, the block benches 1.3; 177.2 in all.
 
 ## Check run of commit 2a5fe9d
 

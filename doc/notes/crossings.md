@@ -32,7 +32,7 @@ The loop and psrr runs at tt, slow_cold and fast_hot on the same benches gave: p
 
 | what failed | cause | fix |
 |---|---|---|
-| latch bench at slow_cold_high: 'timestep too small' at node clkr, 60 us, on a rising clock edge | a numerical stall at a 2 ns step limit at -40 C and 3.6 V; 1 and 1.5 ns ran through, and so did chgtol=1e-16 | step limit 1 ns (benches/latch.sp); rows met at all seven corners |
+| latch bench at slow_cold_high: 'timestep too small' at node clkr, 60 us, on a rising clock edge | a numerical stall at a 2 ns step limit at -40 C and 3.6 V; 1 and 1.5 ns ran through, and so did chgtol=1e-16 | step limit 1 ns (benches/latch.sp); rows met at all seven corners. Later replaced by a charge tolerance of 1e-16 with a 20 ns limit, which met the rows at the same seven corners in a twelfth of the steps (doc/notes/latch.md) |
 | trim at slow_cold_high: 'timestep too small' in the bias block's xq3 at 5.1 us of the 10 us ramp, at 50 and 35 ns | the npn13G2 stall during ramps (doc/notes/core.md) | trim runs through benches/retry.tcl with 50, 20 and 35 ns; a direct run at 20 ns ran through. In the runs above the first limit ran through at every crossing |
 | loop operating point at slow_cold_high and slow_mos_fast_passives at gmin 1e-10, psrr's at slow_mos_fast_passives | ngspice's gmin and source stepping fail at random on this circuit at -40 C; at slow_cold they end in 'singular matrix' at internal nodes of the arrays' dummies | where the operating point fails from ngspice's own start, both benches take it from the nodesets of a transient from rest (benches/retry.tcl -seed, doc/notes/core.md) |
 | psrr at fast_mos_slow_passives, at the default gmin without a nodeset on vref: still in gmin stepping after 25 minutes | the same | both benches take the operating point at gmin 1e-14 with a nodeset of 1.22 V on vref, as psrr did before; it then converged in under a minute |
