@@ -53,6 +53,8 @@ Run time of each bench, from the files in its run folders (each run is one ngspi
 
 The faults (six dac runs and one logic run), the three drawn blocks' configurations and the project's own tests add about 4.6 minutes.
 
+The README's main job, `make cal`, on a fresh clone of commit f95a80f (the notes of this run added to 8f8e88b) with an empty HOME and a copy of shared/ beside it: it drew the three blocks and ran the cal bench at tt, exit 0 after 311 s, every cal row met (vref 1.22059 V, code 16, settled 103.25 us, 35.64 uA). Its other command, `make test`, is the check run above.
+
 The run is within 30 minutes on eight cores and within 150 CPU-minutes, with 11 CPU-minutes to spare. On a 2-core machine the same work would take about 70 minutes of the 120 that CI allows. What is left, and why:
 
 - calmodel is 40% of the total. A sample that runs at its first limit takes 82 to 104 s (1,900 to 2,300 points): about 600 points in the supply ramp and 150 to 300 at each of the eight code changes. Samples with a stall in the ramp lose 10 to 25 s to it and run at 1e-15, which takes about a third longer. Cutting further means fewer code changes or a cheaper ramp; a 1 us ramp took more points, and the hand-over, where samples of earlier runs stalled (sample 8 of this run stalled at the code change at 70 us), changes with the hand-over repair that comes next.
