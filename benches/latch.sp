@@ -39,9 +39,10 @@ xready avddr dvdd inr avddr clkr qr 0 dryref_latch
 .control
 let half = dvddc/2
 save clk q qi qr vdata#branch vidle#branch vready#branch
-* a charge tolerance of 1e-16 and a 20 ns step limit. at ngspice's default of 1e-14 the step
-* control does not see the charge on the latch's femtofarad nodes, so the step had to be held
-* at 1 ns (92,000 steps): with 5 ns the solver once flipped the slave loop while s switched and
+* a charge tolerance of 1e-16 and a 20 ns step limit. ngspice holds each charge's error under
+* reltol times the larger of the charge and chgtol, so at the default of 1e-14 the latch's
+* femtofarad nodes were watched ten times more loosely than their own charge asks, and the step
+* had to be held at 1 ns (92,000 steps): with 5 ns the solver once flipped the slave loop while s switched and
 * the clock was high, and with 2 ns it stalled on a rising clock edge at ss, -40 c and 3.6 v.
 * at 1e-16 the steps shrink where the latch switches by themselves: about 7,800 steps, every
 * decision right at the three corners and the four crossings of crossings/dryref_crossings.toml

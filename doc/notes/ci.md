@@ -12,7 +12,7 @@ The charge tolerance was the lever. The benches had run at chgtol=1e-16, against
 
 Where a step limit or ngspice's default limit sets the count, the points are a floor that the circuit does not ask for. `tran TSTEP TSTOP` without a limit takes the smaller of TSTEP and a fiftieth of the run as its limit, so lsup's `tran 1n 30u` ran 30,000 steps and its `tran 20n 1.1m` 55,000; loadstep at a 20 ns limit over 120 us and trim at 50 ns over 297 us ran within a few percent of their floors (6,266 points against 6,000, 9,526 against 5,940 plus the code steps). A profile of one calmodel sample at a 200 ns limit (2,427 points, 13,070 Newton iterations, 760 rejected steps, 56 of 84 s in loading the matrix) put 450 points in the 2 us supply ramp, 50 points in each quiet 10 us, and about 150 to 300 at each code change, 60 of them in the 2 ns in which the level shifters and the DAC switches turn over.
 
-The charge tolerance also decides what the step control sees. Each capacitor's charge error is held under reltol times its charge plus chgtol, so at 1e-14 C a femtofarad node that swings 1 V is not watched at all: the latch benches had to hold the step at 1 ns (doc/notes/latch.md), where at 1e-16 the steps shrink by themselves where the latch switches. The same holds for small ringing: a load step's ringing of 0.2 mV on vref is under the tolerance, so loadstep keeps its 20 ns limit (at 200 ns its ring ratio read 0.068 against 0.060).
+The charge tolerance also decides what the step control sees. Each capacitor's charge error is held under reltol times the larger of its charge and chgtol (besides a tolerance on its current), so at 1e-14 C a femtofarad node that swings 1 V is watched ten times more loosely than its own charge asks: the latch benches had to hold the step at 1 ns (doc/notes/latch.md), where at 1e-16 the steps shrink by themselves where the latch switches. Small ringing on a large level is watched loosely for the other reason, the relative term: a load step's ringing of 0.2 mV on vref is under two parts in 10,000 of its 1.22 V, near reltol, so loadstep keeps its 20 ns limit (at 200 ns its ring ratio read 0.068 against 0.060).
 
 ngspice's `meas` keeps seven significant digits (1.227551e+00), so a difference of two readings of vref is good to about 1 uV; the benches read small differences on a signal less a constant, as loadstep's drift check does.
 
