@@ -198,10 +198,11 @@ proc main {root arguments} {
         set text [read_text [lindex $arguments 1]]
     } elseif {[llength $arguments] == 0} {
         # a stall in the supply ramp comes at the same time whatever the step limit, so the
-        # charge tolerance changes before the limit does
+        # charge tolerance changes before the limit does; 4e-15 took a quarter fewer points
+        # than 1e-15 where both ran through
         set text [exec tclsh [file join $root benches retry.tcl] \
-            [file join $root benches calmodel.sp] 500n/1e-14 500n/1e-15 200n/1e-14 200n/1e-15 \
-            50n/1e-14 50n/1e-15 50n 20n 35n 2>@stderr]
+            [file join $root benches calmodel.sp] 500n/1e-14 500n/4e-15 500n/1e-15 200n/1e-14 \
+            200n/1e-15 50n/1e-14 50n/1e-15 50n 20n 35n 2>@stderr]
     } else {
         error "usage: tclsh benches/calmodel.tcl ?-figures FILE?"
     }

@@ -1,7 +1,10 @@
 dryref loop gain at the amplifier's drive to vref
 .include circuits/dryref.sp
 * itl4 and chgtol serve the seeding transient of benches/retry.tcl, as in the cal bench
-.options method=gear reltol=1e-4 itl1=1000 itl4=200 chgtol=1e-16
+* KLU for the operating point and the ac sweeps: at tt and fast_hot they took a third to a half
+* less time than with the sparse solver, with the same figures; benches/retry.tcl runs a seeded
+* operating point with the sparse solver, because KLU refuses a nodeset on some nodes
+.options klu method=gear reltol=1e-4 itl1=1000 itl4=200 chgtol=1e-16
 .param vzac=1 izac=0
 
 * closed loop, code 16, clock parked, logic inputs through 1 kohm

@@ -12,7 +12,8 @@
 # circuit's does at some corners from ngspice's own start (the arrays' dummies sit at zero
 # bias), the limits belong to a seeding transient: the deck's circuit runs from rest (uic) to
 # STOP, its sources following their transient functions; its node voltages are written as
-# nodesets, and the deck runs once more with them. it prints op_seeded (0 or 1)
+# nodesets, and the deck runs once more with them, with the sparse solver in place of KLU. it
+# prints op_seeded (0 or 1)
 
 proc read_text {path} {
     set file [open $path]
@@ -81,6 +82,19 @@ proc nodesets {path} {
     }
     if {[llength $lines] == 0} {
         error "no node voltage in $path"
+    }
+    return [join $lines \n]
+}
+
+# the seeded run's deck without ngspice's KLU solver, which refuses a nodeset on a node whose
+# diagonal it did not build ('KLU mode cannot create a new element'); every other line stays
+proc without_klu {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.options\s} $line]} {
+            regsub -all {\s+klu(?=\s|$)} $line "" line
+        }
+        lappend lines $line
     }
     return [join $lines \n]
 }
@@ -211,7 +225,7 @@ proc main {arguments} {
         set seeds [file join $folder seed.nodeset]
         write_text $seeds "[nodesets [file join $folder seed.ic]]\n"
         set text [compose $deck $header $netlist $top "" [list ".include \"$seeds\""]]
-        lassign [run_deck $folder seeded $text] status log logfile
+        lassign [run_deck $folder seeded [without_klu $text]] status log logfile
         if {$status || [stalled $log] || [failed $log]} {
             error "the seeded run failed, see $logfile"
         }

@@ -180,6 +180,17 @@ expect seed_step [run_seed seed_step {-seed 100n DECK 10n 7n}] seed_step_used 1e
 expect seed_second [run_seed seed_second {-seed 100n DECK 10n 7n} {} 1] seed_step_used 7e-9
 expect seed_second_state [run_seed seed_second_state {-seed 100n DECK 10n 7n} {} 1] level_v 1
 expect seed_other_order [run_seed seed_other_order {-seed 100n DECK 7n 10n} {} 1] seed_step_used 7e-9
+expect seed_klu [run_seed seed_klu {-seed 100n DECK 10n 7n} {} 0 {.options klu}] level_v 1
+# the seeding transient keeps klu, the seeded operating point runs without it
+foreach {file wanted} {seed1.sp 1 seeded.sp 0} {
+    set has [regexp -line {^\.options .*\mklu\M} [read_text [file join $work seed_klu $file]]]
+    if {$has != $wanted} {
+        puts "FAIL seed_klu: $file has klu $has, expected $wanted"
+        incr failed
+    } else {
+        incr passed
+    }
+}
 
 # a seed that stalls at every limit, a seeded run that fails, another failure of the first run,
 # and a bad stop time must fail
@@ -217,6 +228,21 @@ nodeset_case nodeset_lines "* Intermediate Transient Solution\n.ic v(x) = 1\n.ic
 nodeset_case nodeset_garbled "* header\n.ic v(x) = 1\n.ic v(y) = nan\n" error
 nodeset_case nodeset_other_line "* header\n.ic v(x) = 1\nv(y) 2\n" error
 nodeset_case nodeset_empty "* Intermediate Transient Solution\n" error
+
+# the seeded run's deck loses the klu option of its .options lines, and nothing else
+proc klu_case {name text expected} {
+    global passed failed
+    set result [runner::without_klu $text]
+    if {$result ne $expected} {
+        puts "FAIL $name: '$result', expected '$expected'"
+        incr failed
+    } else {
+        incr passed
+    }
+}
+klu_case klu_first ".options klu method=gear reltol=1e-4\nr1 a 0 1k" ".options method=gear reltol=1e-4\nr1 a 0 1k"
+klu_case klu_last ".options method=gear klu\n.end" ".options method=gear\n.end"
+klu_case klu_elsewhere "* klu in a comment\nxklu a b kluster\n.options method=gear" "* klu in a comment\nxklu a b kluster\n.options method=gear"
 
 puts "retry: $passed passed, $failed failed"
 exit [expr {$failed > 0}]
