@@ -104,7 +104,7 @@ Every transistor figure below comes from the whole circuit (every block as trans
 logic acting where the row says so) with the three drawn blocks (dryref_qpair, dryref_rptat,
 dryref_inpair) taken from their capacitance extraction and the other blocks as schematics with
 estimated wire loads, called "extracted core" here. Unless the run column says otherwise, a
-figure comes from the `signoff run signoff/dryref.toml` of the CI check of commit 8f8e88b.
+figure comes from the `signoff run signoff/dryref.toml` of the CI check of commit 10a4f83.
 
 .. list-table::
    :header-rows: 1
@@ -129,7 +129,7 @@ figure comes from the `signoff run signoff/dryref.toml` of the CI check of commi
      - cal, extracted core
    * - calibration done, vref within 1 mV, from the start of a 10 us ramp
      - 300 us
-     - 103.3 us
+     - 103.4 us
      - 103.5 us
      - 102.8 us
      - cal, extracted core
@@ -271,7 +271,7 @@ Calibration sequence
 4. After the fifth decision, cal falls and done rises. The loop closes on the code found.
 
 At tt the whole sequence, from the start of a 10 us avdd ramp to vref within 1 mV of its final
-value, takes 103.3 us (the specification allows 300 us). When cal falls, vref overshoots toward
+value, takes 103.4 us (the specification allows 300 us). When cal falls, vref overshoots toward
 avdd for about 1 us before the loop pulls it back: 3.22 V at tt, 2.93 V at slow_cold and 3.48 V
 at fast_hot after a 10 us ramp, and 2.80 to 2.88 V after a 1 ms ramp. A load on vref must
 tolerate this pulse. The amplifier's output, which is the comparator's output at a rail while

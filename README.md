@@ -17,13 +17,13 @@ DRYREF is a 1.22 V bandgap reference for an IHP SG13G2 sub-GHz transceiver. It r
 
 ## Results
 
-The core's three matched blocks are drawn (layout/, Magic Tcl) and every bench of the whole circuit simulates their capacitance extraction: dryref_qpair, dryref_rptat and dryref_inpair are extracted, and the other blocks are schematics with junction areas computed by the kit and estimated wire loads. signoff's table calls every row 'met on the schematic', because the other blocks are schematics; the deck of each run holds the three drawn blocks as extracted netlists with their wiring capacitance. The figures below come from the `signoff run signoff/dryref.toml` of a `.ci/run` check on a clean clone of commit 8f8e88b, which ended SIGNOFF PASS with all 43 items met and the three planted faults caught (doc/notes/ci.md). Against the check run of commit 1b71031, the figures shown moved only where the benches' step limits changed: the settling times of cal (103.25, 103.45 and 102.84 us, from 103.34, 103.47 and 102.94 us; the table before this run showed 103.4 at slow_cold, a rounding slip) and the load step at slow_cold (0.053, 3.30 mV and 0.56 us, from 0.052, 3.31 mV and 0.55 us), which now runs at a 20 ns step limit and the default charge tolerance.
+The core's three matched blocks are drawn (layout/, Magic Tcl) and every bench of the whole circuit simulates their capacitance extraction: dryref_qpair, dryref_rptat and dryref_inpair are extracted, and the other blocks are schematics with junction areas computed by the kit and estimated wire loads. signoff's table calls every row 'met on the schematic', because the other blocks are schematics; the deck of each run holds the three drawn blocks as extracted netlists with their wiring capacitance. The figures below come from the `signoff run signoff/dryref.toml` of a `.ci/run` check on a clean clone of commit 10a4f83, which ended SIGNOFF PASS with all 43 items met and the three planted faults caught (doc/notes/ci.md). Against the check run of commit 1b71031, the figures shown moved only where the benches' step limits and charge tolerances changed: the settling times of cal (103.36, 103.45 and 102.84 us, from 103.34, 103.47 and 102.94 us; the table before showed 103.4 at slow_cold, a rounding slip) and the load step at slow_cold (0.053, 3.30 mV and 0.56 us, from 0.052, 3.31 mV and 0.55 us), which now runs at a 20 ns step limit and the default charge tolerance.
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
 | reference after calibration | 1.210 to 1.230 V (tt), 1.195 to 1.245 V | 1.2206 V | 1.2275 V | 1.2098 V | cal |
 | calibrated code | 12 to 19 (own) | 16 | 16 | 17 | cal |
-| calibration done and settled | 300 us | 103.3 us | 103.5 us | 102.8 us | cal |
+| calibration done and settled | 300 us | 103.4 us | 103.5 us | 102.8 us | cal |
 | supply current, logic idle | 40 uA (tt) | 35.6 uA | 26.0 uA | 46.2 uA | cal |
 | largest npn13G2 VCE while calibrating | 1.5 V (own) | 1.362 V | 1.333 V | 1.370 V | cal |
 | start-up after a 1 ms ramp | 200 us | settled before the ramp ends | settled before the ramp ends | settled before the ramp ends | startup |
@@ -64,7 +64,7 @@ The drawn blocks, each judged alone by its own configuration (`signoff run signo
 | dryref_rptat | 24 + 16 equal rppd units interleaved, a dummy at each end | 2587 um2 | clean, match | no N+ area |
 | dryref_inpair | 2 x 6 fingers in ABBA order, a dummy at each end | 272 um2 | clean, match | 5.4 um |
 
-Every row of the specification is built, and signoff/pending is empty. The datasheet (doc/datasheet.rst) has the curves behind these rows and the output noise, an estimate from .noise (`make noise`). The runs at the crossings of the specification's ranges are in doc/notes/crossings.md. The check run of commit 8f8e88b took 19.7 minutes on eight cores and 138.9 CPU-minutes (user and system time of the whole `.ci/run`): within both of CI's budgets, 30 minutes on eight cores and 150 CPU-minutes, so that a 2-core machine needs about 70 of its 120 minutes (doc/notes/ci.md).
+Every row of the specification is built, and signoff/pending is empty. The datasheet (doc/datasheet.rst) has the curves behind these rows and the output noise, an estimate from .noise (`make noise`). The runs at the crossings of the specification's ranges are in doc/notes/crossings.md. The check run of commit 10a4f83 took 21.3 minutes on eight cores and 149.8 CPU-minutes (user and system time of the whole `.ci/run`), within CI's budgets of 30 minutes and 150 CPU-minutes but by 0.2 CPU-minutes: this machine's speed varies from run to run by up to a third, and the same benches of an earlier commit took from 138.9 to 186.1 CPU-minutes in three runs (doc/notes/ci.md).
 
 ## Commands
 

@@ -14,6 +14,8 @@ Where a step limit or ngspice's default limit sets the count, the points are a f
 
 The charge tolerance also decides what the step control sees. Each capacitor's charge error is held under reltol times the larger of its charge and chgtol (besides a tolerance on its current), so at 1e-14 C a femtofarad node that swings 1 V is watched ten times more loosely than its own charge asks: the latch benches had to hold the step at 1 ns (doc/notes/latch.md), where at 1e-16 the steps shrink by themselves where the latch switches. Small ringing on a large level is watched loosely for the other reason, the relative term: a load step's ringing of 0.2 mV on vref is under two parts in 10,000 of its 1.22 V, near reltol, so loadstep keeps its 20 ns limit (at 200 ns its ring ratio read 0.068 against 0.060).
 
+The same work costs different CPU time from one run to the next on this machine. `.ci/run` on clean clones of commits 8f8e88b, ed1b8e7 and 5e09518, whose benches are the same (the later two add notes and comments), took 138.9, 186.1 and 162.4 CPU-minutes and 19.7, 26.1 and 22.7 minutes, with the same limits used in every run and the same number of points in each (13,075 in startup at tt, 2,100 in calmodel's sample 1): every bench ran 15 to 35% slower in the second and third runs. No other job ran beside them (vmstat in the third showed eight running processes, 99% user time and no steal), so the spread is the machine's. A single check run therefore tells the budget to within about a third, and the budget needs that much room.
+
 ngspice's `meas` keeps seven significant digits (1.227551e+00), so a difference of two readings of vref is good to about 1 uV; the benches read small differences on a signal less a constant, as loadstep's drift check does.
 
 ## Attempts
@@ -25,6 +27,39 @@ ngspice's `meas` keeps seven significant digits (1.227551e+00), so a difference 
 | 3, commit 234ef66 | calmodel and tc at a 200 ns step limit first, with breakpoints at each code change and 10 ns after it (a step as long as the limit across the trim pins' 10 ns edge had stalled xq3 at 60 and 70 us); trim tries 1e-15 before 1e-16 | `.ci/run` as above, with no other job on the machine: exit 0 after 1660 s wall, 202.1 CPU-minutes (12067 s user, 61 s system). SIGNOFF PASS for dryref (43 of 43 items in 1549 s, the faults caught in 18 s) and for the three drawn blocks, the lock equal. calmodel took 94 minutes of run time, 78 to 350 s a sample: 20 of the 30 samples stalled in the supply ramp at the first limit, 6 to 11 us in, and ran at 50 ns, some at 1e-15 or 1e-16 after three or four stalls. Samples that ran at the first limit took 80 to 110 s |
 | 4, commit 1b71031 | calmodel's supplies ramped over 2 us instead of 20 us: of four samples that had stalled at every limit in their ramp, three ran through it at 200 ns and 1e-14 | the check run below |
 | 5, commit 8f8e88b | tc, trim and loadstep ramp their supplies over 2 us, as calmodel does; loadstep's edges at 25 and 45 us with 20 us windows (a 65 us run instead of 120 us), with a check that vref moves by less than 5 uV over the 5 us before each edge and before each window's end; step limits raised where a fixed limit or the print step had set the count: trim 200 ns first (from 50), cal 200 ns (100), startup 1 us (500 ns), calmodel 500 ns (200), lsup 20 and 200 ns (the 1 and 20 ns print steps); latch and latch_ramp at chgtol 1e-16 with 20 and 200 ns limits (from 1 and 20 ns at the default); loop's seeding transient 40 us on a 2 us ramp (80 us on 10 us); calmodel's retry list changes the charge tolerance before the limit, since a ramp stall comes at the same time at every limit | the check run below: 138.9 CPU-minutes and 19.7 minutes on eight cores. Trials before it, `signoff sim` of one bench: tc ran at its first limit at every corner and supply (slow_cold 200 s against 521 s at 10 ns) with every figure equal; trim at 200 ns gave the figures of the 50 ns runs; loadstep at slow_cold ran at 20 ns and 1e-14 where it had needed 10 ns and 1e-16 (ring ratio 0.0535 against 0.0523); the latch bench took 27 s for the three corners against 145 s a corner, every decision right at the three corners and the four crossings; calmodel samples 1 to 6 at 500 ns gave every printed figure of the 200 ns runs with 13% fewer points. Tried and not kept: a 200 ns limit for loadstep (ring ratio 0.068 against 0.060, above); the bias_kick bench at 200 ns (9,200 to 9,900 points against 7,500 at 20 ns); calmodel's supplies over 1 us (more points than over 2 us, and stalls at 50 and 100 us); loop's operating point always from the seed (the seeded operating point at tt took more than 4.5 minutes, where the whole run from ngspice's own start takes about 110 s) |
+| 6, commit 10a4f83 | loop and psrr with KLU; benches/retry.tcl runs their seeded operating point with the sparse solver, because KLU refuses a nodeset on some nodes ('KLU mode cannot create a new element'), and tests that it drops klu from that deck alone; cal and calmodel try a charge tolerance of 4e-15 before 1e-15 after a stall in the ramp | the check run below: 149.8 CPU-minutes and 21.3 minutes on eight cores, on a day when the machine ran slower (below). `signoff sim` of one bench before it: loop took 85, 135 and 62 s at tt, slow_cold and fast_hot (129, 298 and 117 s in the check run of 8f8e88b) and psrr 58, 49 and 40 s (68, 64 and 102 s), every figure equal; at slow_cold loop's own start failed in 33 s instead of 144. Four of the five calmodel samples that had stalled in the ramp at 1e-14 ran through at 4e-15 with a quarter fewer points than at 1e-15 and the same figures to six digits; cal at tt ran at 4e-15 in 196 s (253 s at 1e-15), settled at 103.36 us against 103.25. Tried and not kept: tc with KLU (its temperature sweep failed at 85 C at slow_cold, as in attempt 1); calmodel at 2e-14 after a stall (all five stalled again); `.options maxord=3` in calmodel (the same number of points to the last; whether ngspice took the option was not checked) |
+
+## Check run of commit 10a4f83
+
+`.ci/run` on a clean clone of commit 10a4f83 with an empty HOME and a copy of shared/ beside it, with no other job on the machine (vmstat: eight running processes through the spec check), timed as `command time -f "%e %U %S" bash .ci/run`: exit 0 after 1279 s wall (21.3 minutes), 8924 s user and 61 s system, so 149.8 CPU-minutes. SIGNOFF PASS for dryref (43 of 43 items in 1150 s; the three faults caught in 19 s) and for dryref_qpair, dryref_rptat and dryref_inpair; the lock check compared equal. The project tests passed (logic 1795 checks and 41 cases, measure 153 cases, retry 45, calmodel 36, modeltc 53, flow 30, rule measure 53). Of the 162 figures in values.csv, 160 equal those of the check run of commit 8f8e88b: cal's settling at tt is 103.36 us (103.25 us; the run stalled in the ramp at 1e-14 and ran at 4e-15 instead of 1e-15) and the phase margin at fast_hot 97.807 degrees (97.8071, now with KLU).
+
+The machine ran slower than in the check run of 8f8e88b: startup's three runs, which no change of this attempt touched, took 481 to 521 s against 422 to 457 s. Run time of each bench:
+
+| bench | runs | minutes | a run | step limit and charge tolerance used |
+|---|---|---|---|---|
+| calmodel | 30 | 59.8 | 97 to 217 s | 500 ns and 1e-14 in 24 samples; 500 ns and 4e-15 in 4 and 500 ns and 1e-15 in 2, after a stall |
+| startup | 3 | 24.9 | 481 to 521 s | 1 us and 1e-14 |
+| tc | 6 | 17.4 | 158 to 214 s | 200 ns and 1e-14 |
+| trim | 3 | 10.9 | 189 to 272 s | 200 ns and 1e-14; 100 ns at -40 C after two stalls in the ramp |
+| cal | 3 | 9.3 | 161 to 229 s | 200 ns and 1e-14; 4e-15 at tt after a stall in the ramp |
+| loop | 3 | 5.1 | 67 to 170 s | KLU; the seeded operating point at slow_cold (seed at 100 ns) |
+| loadstep | 3 | 4.0 | 70 to 89 s | 20 ns and 1e-14 |
+| bias_kick | 3 | 2.8 | 54 to 58 s | |
+| psrr | 3 | 2.4 | 45 to 54 s | KLU |
+| flow | 1 | 2.0 | 123 s | |
+| lsup | 3 | 1.8 | 34 to 38 s | |
+| modeltc | 1 | 1.6 | 95 s | |
+| latch_ramp | 3 | 1.3 | 24 to 29 s | |
+| latch | 3 | 1.2 | 22 to 25 s | |
+| dac, bias, bias_ramp, bias_temp, logic | 13 | 1.4 | under 11 s | |
+| spec check, all benches | 77 | 145.9 | | |
+
+The run is within both budgets, 30 minutes on eight cores and 150 CPU-minutes, but by 0.2 CPU-minutes. Against the rerun of 8f8e88b's benches on a similarly slow day (162.4 CPU-minutes, below), attempt 6 saved about 13 CPU-minutes, mostly in loop and psrr; on the faster day of the 8f8e88b check run the same benches would come to about 130. Across the four check runs the budget held in two and was missed in two, and it leaves no room for the benches that the next issues add. What is left, and why:
+
+- calmodel is 40% of the total. A sample that runs at its first limit takes 1,900 to 2,300 points: about 600 in the supply ramp and 150 to 300 at each of the eight code changes, 60 of them in the 2 ns in which the level shifters and the DAC switches turn over. Cutting further means fewer code changes (the end-code period, which the model needs only for trips far from codes 16, 8 and 24) or a cheaper ramp; a 1 us ramp took more points. The hand-over, where samples of earlier runs stalled, changes with the hand-over repair that comes next.
+- startup's cost is its 212 clock edges at about 55 points each (13,000 points a run); the clock and the logic run through the whole 1 ms ramp, as in the IP. A 200 us piece of the bench gave 2,200 points with the logic and 1,424 with its outputs held by sources, and the same 2,200 with the logic's clock from a digital source instead of through its input bridge, so the cost is not in the clock's route into the logic.
+- tc runs six times, twice at fast_hot, because the VCE row reads it at 3.6 V at every corner and fast_hot's own supply is 3.6 V; the two runs give the same figures. With KLU its temperature sweep fails at slow_cold.
+- The benches that the next issues add (a brown-out bench, the loop at its largest load, a temperature sweep of each calmodel sample) are each of the size of loadstep, loop or tc.
 
 ## Check run of commit 8f8e88b
 
@@ -49,18 +84,13 @@ Run time of each bench, from the files in its run folders (each run is one ngspi
 | latch_ramp | 3 | 1.1 | 19 to 27 s | |
 | latch | 3 | 1.1 | 17 to 24 s | |
 | dac, bias, bias_ramp, bias_temp, logic | 13 | 1.1 | under 10 s | |
-| spec check, all benches | 77 | 134.3 | | |
+| spec check, all benches | 77 | 135.3 | | |
 
-The faults (six dac runs and one logic run), the three drawn blocks' configurations and the project's own tests add about 4.6 minutes.
+The faults (six dac runs and one logic run), the three drawn blocks' configurations and the project's own tests add about 3.6 minutes.
 
 The README's main job, `make cal`, on a fresh clone of commit f95a80f (the notes of this run added to 8f8e88b) with an empty HOME and a copy of shared/ beside it: it drew the three blocks and ran the cal bench at tt, exit 0 after 311 s, every cal row met (vref 1.22059 V, code 16, settled 103.25 us, 35.64 uA). Its other command, `make test`, is the check run above.
 
-The run is within 30 minutes on eight cores and within 150 CPU-minutes, with 11 CPU-minutes to spare. On a 2-core machine the same work would take about 70 minutes of the 120 that CI allows. What is left, and why:
-
-- calmodel is 40% of the total. A sample that runs at its first limit takes 82 to 104 s (1,900 to 2,300 points): about 600 points in the supply ramp and 150 to 300 at each of the eight code changes. Samples with a stall in the ramp lose 10 to 25 s to it and run at 1e-15, which takes about a third longer. Cutting further means fewer code changes or a cheaper ramp; a 1 us ramp took more points, and the hand-over, where samples of earlier runs stalled (sample 8 of this run stalled at the code change at 70 us), changes with the hand-over repair that comes next.
-- startup's cost is its 212 clock edges at about 55 points each (13,000 points a run); the clock and the logic run through the whole 1 ms ramp, as in the IP. A 200 us piece of the bench gave 2,200 points with the logic and 1,424 with its outputs held by sources, so the co-simulated logic costs about 19 points and 9 rejected steps an edge.
-- tc runs six times, twice at fast_hot, because the VCE row reads it at 3.6 V at every corner and fast_hot's own supply is 3.6 V; the two runs give the same figures.
-- The benches that the next issues add (a brown-out bench, the loop at its largest load, a temperature sweep of each calmodel sample) are each of the size of loadstep, loop or tc; together they would use most of the 11 CPU-minutes left, so each needs the same care over its window, limits and ramp.
+The run was within 30 minutes on eight cores and within 150 CPU-minutes, with 11 CPU-minutes to spare. Reruns of the same benches on clean clones of commits ed1b8e7 and 5e09518 (notes and comments only) took 186.1 CPU-minutes and 26.1 minutes (11100 s user, 68 s system, 1567 s wall) and 162.4 CPU-minutes and 22.7 minutes (9682 s user, 62 s system, 1363 s wall), SIGNOFF PASS in both, with the same limits used and the same number of points in each run (the cost of a CI run, above).
 
 ## Check run of commit 1b71031
 
