@@ -64,7 +64,7 @@ The drawn blocks, each judged alone by its own configuration (`signoff run signo
 | dryref_rptat | 24 + 16 equal rppd units interleaved, a dummy at each end | 2587 um2 | clean, match | no N+ area |
 | dryref_inpair | 2 x 6 fingers in ABBA order, a dummy at each end | 272 um2 | clean, match | 5.4 um |
 
-Every row of the specification is built, and signoff/pending is empty. The datasheet (doc/datasheet.rst) has the curves behind these rows and the output noise, an estimate from .noise (`make noise`). The runs at the crossings of the specification's ranges are in doc/notes/crossings.md. The check run of commit 10a4f83 took 21.3 minutes on eight cores and 149.8 CPU-minutes (user and system time of the whole `.ci/run`), within CI's budgets of 30 minutes and 150 CPU-minutes but by 0.2 CPU-minutes: this machine's speed varies from run to run by up to a third, and the same benches of an earlier commit took from 138.9 to 186.1 CPU-minutes in three runs (doc/notes/ci.md).
+Every row of the specification is built, and signoff/pending is empty. The datasheet (doc/datasheet.rst) has the curves behind these rows and the output noise, an estimate from .noise (`make noise`). The runs at the crossings of the specification's ranges are in doc/notes/crossings.md. The check run of commit 10a4f83 took 21.3 minutes on eight cores and 149.8 CPU-minutes (user and system time of the whole `.ci/run`), within CI's budgets of 30 minutes and 150 CPU-minutes but by 0.2 CPU-minutes: this machine's speed varies from run to run by up to a third, and the same benches of an earlier commit took from 138.9 to 186.1 CPU-minutes in three runs. Held to two cores, the same check took 76.8 of the 120 minutes that CI allows there (doc/notes/ci.md).
 
 ## Commands
 

@@ -54,6 +54,10 @@ The machine ran slower than in the check run of 8f8e88b: startup's three runs, w
 | dac, bias, bias_ramp, bias_temp, logic | 13 | 1.4 | under 11 s | |
 | spec check, all benches | 77 | 145.9 | | |
 
+The same `.ci/run` on a clean clone of commit c808c3d (the notes of this run added to 10a4f83) held to two cores (`taskset -c 0,1`, so signoff ran two benches at a time), as on the 2-core machines that CI may run on: exit 0 after 4608 s wall (76.8 minutes, within CI's 120 with 43 to spare), 9015 s user and 64 s system (151.3 CPU-minutes), SIGNOFF PASS for dryref (43 of 43 items in 4432 s, the three faults caught in 33 s) and for the three drawn blocks. Its runs took as long one by one as those of the 8-core runs on slow days (startup 460 to 509 s), so running eight at a time on this machine does not inflate the CPU time much.
+
+The README's main job, `make cal`, on a fresh clone of commit c808c3d (the notes of this run added to 10a4f83) with an empty HOME and a copy of shared/ beside it: it drew the three blocks and ran the cal bench at tt, exit 0 after 255 s, every cal row met (vref 1.22059 V, code 16, settled 103.36 us, 35.64 uA; 4e-15 after a stall in the ramp). The same command on commit f95a80f had passed in 311 s. Its other command, `make test`, is the check run above.
+
 The run is within both budgets, 30 minutes on eight cores and 150 CPU-minutes, but by 0.2 CPU-minutes. Against the rerun of 8f8e88b's benches on a similarly slow day (162.4 CPU-minutes, below), attempt 6 saved about 13 CPU-minutes, mostly in loop and psrr; on the faster day of the 8f8e88b check run the same benches would come to about 130. Across the four check runs the budget held in two and was missed in two, and it leaves no room for the benches that the next issues add. What is left, and why:
 
 - calmodel is 40% of the total. A sample that runs at its first limit takes 1,900 to 2,300 points: about 600 in the supply ramp and 150 to 300 at each of the eight code changes, 60 of them in the 2 ns in which the level shifters and the DAC switches turn over. Cutting further means fewer code changes (the end-code period, which the model needs only for trips far from codes 16, 8 and 24) or a cheaper ramp; a 1 us ramp took more points. The hand-over, where samples of earlier runs stalled, changes with the hand-over repair that comes next.
@@ -87,8 +91,6 @@ Run time of each bench, from the files in its run folders (each run is one ngspi
 | spec check, all benches | 77 | 135.3 | | |
 
 The faults (six dac runs and one logic run), the three drawn blocks' configurations and the project's own tests add about 3.6 minutes.
-
-The README's main job, `make cal`, on a fresh clone of commit f95a80f (the notes of this run added to 8f8e88b) with an empty HOME and a copy of shared/ beside it: it drew the three blocks and ran the cal bench at tt, exit 0 after 311 s, every cal row met (vref 1.22059 V, code 16, settled 103.25 us, 35.64 uA). Its other command, `make test`, is the check run above.
 
 The run was within 30 minutes on eight cores and within 150 CPU-minutes, with 11 CPU-minutes to spare. Reruns of the same benches on clean clones of commits ed1b8e7 and 5e09518 (notes and comments only) took 186.1 CPU-minutes and 26.1 minutes (11100 s user, 68 s system, 1567 s wall) and 162.4 CPU-minutes and 22.7 minutes (9682 s user, 62 s system, 1363 s wall), SIGNOFF PASS in both, with the same limits used and the same number of points in each run (the cost of a CI run, above).
 
