@@ -1,8 +1,8 @@
 dryref supply rejection at mid code
 .include circuits/dryref.sp
 * itl4 and chgtol serve the seeding transient of benches/retry.tcl, as in the cal bench
-* KLU for the operating point and the ac sweeps: at tt and fast_hot they took a third to a half
-* less time than with the sparse solver, with the same figures; benches/retry.tcl runs a seeded
+* KLU for the operating point and the ac sweep: the runs took 15 to 60% less time than with the
+* sparse solver at the three corners, with the same figures; benches/retry.tcl runs a seeded
 * operating point with the sparse solver, because KLU refuses a nodeset on some nodes
 .options klu method=gear reltol=1e-4 itl1=1000 itl4=200 chgtol=1e-16
 

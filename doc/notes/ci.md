@@ -12,7 +12,7 @@ The charge tolerance was the lever. The benches had run at chgtol=1e-16, against
 
 Where a step limit or ngspice's default limit sets the count, the points are a floor that the circuit does not ask for. `tran TSTEP TSTOP` without a limit takes the smaller of TSTEP and a fiftieth of the run as its limit, so lsup's `tran 1n 30u` ran 30,000 steps and its `tran 20n 1.1m` 55,000; loadstep at a 20 ns limit over 120 us and trim at 50 ns over 297 us ran within a few percent of their floors (6,266 points against 6,000, 9,526 against 5,940 plus the code steps). A profile of one calmodel sample at a 200 ns limit (2,427 points, 13,070 Newton iterations, 760 rejected steps, 56 of 84 s in loading the matrix) put 450 points in the 2 us supply ramp, 50 points in each quiet 10 us, and about 150 to 300 at each code change, 60 of them in the 2 ns in which the level shifters and the DAC switches turn over.
 
-The charge tolerance also decides what the step control sees. Each capacitor's charge error is held under reltol times the larger of its charge and chgtol (besides a tolerance on its current), so at 1e-14 C a femtofarad node that swings 1 V is watched ten times more loosely than its own charge asks: the latch benches had to hold the step at 1 ns (doc/notes/latch.md), where at 1e-16 the steps shrink by themselves where the latch switches. Small ringing on a large level is watched loosely for the other reason, the relative term: a load step's ringing of 0.2 mV on vref is under two parts in 10,000 of its 1.22 V, near reltol, so loadstep keeps its 20 ns limit (at 200 ns its ring ratio read 0.068 against 0.060).
+The charge tolerance also decides what the step control sees. Each capacitor's charge error is held under reltol times the larger of its charge and chgtol (besides a tolerance on its current), so at 1e-14 C a femtofarad node that swings 1 V is watched ten times more loosely than its own charge asks. The latch benches had held the step at 1 ns (doc/notes/latch.md); at 1e-16 the steps shrink by themselves where the latch switches, and they run at 20 and 200 ns with the same decisions. Small ringing on a large level is likely watched loosely for the other reason, the relative term: a load step's ringing of 0.2 mV on vref is under two parts in 10,000 of its 1.22 V, near reltol, so loadstep keeps its 20 ns limit (at 200 ns its ring ratio read 0.068 against 0.060).
 
 The same work costs different CPU time from one run to the next on this machine. `.ci/run` on clean clones of commits 8f8e88b, ed1b8e7 and 5e09518, whose benches are the same (the later two add notes and comments), took 138.9, 186.1 and 162.4 CPU-minutes and 19.7, 26.1 and 22.7 minutes, with the same limits used in every run and the same number of points in each (13,075 in startup at tt, 2,100 in calmodel's sample 1): every bench ran 15 to 35% slower in the second and third runs. No other job ran beside them (vmstat in the third showed eight running processes, 99% user time and no steal), so the spread is the machine's. A single check run therefore tells the budget to within about a third, and the budget needs that much room.
 

@@ -41,4 +41,4 @@ The first run of the latch testbench tied the dvdd pin of the decision instance 
 
 At slow_cold with 5 ns time steps, the slave loop flipped while the clock was high, at the moment s switched, and q went to 1 one half period early. Nothing in the circuit connects s to the slave while the clock is high, and runs limited to 1 ns and 2 ns steps do not flip. The decision testbench therefore limited the step to 2 ns, and later to 1 ns after a stall at 2 ns at a crossing corner (doc/notes/crossings.md).
 
-The cause was the charge tolerance, not the step as such. ngspice's step control holds each capacitor's charge error under reltol times the larger of its charge and chgtol (besides a tolerance on its current), and at the default chgtol of 1e-14 C a femtofarad node of the latch that swings 1 V carries a tenth of that floor, so the control watches it ten times more loosely than its own charge asks. With chgtol=1e-16 the steps shrink by themselves where the latch switches: the decision bench now runs at a 20 ns step limit with about 7,800 steps instead of 92,000 at 1 ns, and every decision was right at the three corners and the four crossing corners (`signoff sim signoff/dryref.toml latch`, `signoff sim crossings/dryref_crossings.toml latch` on the bench of commit 8f8e88b). The power-up bench runs the same way at 200 ns. The whole-circuit benches run first at the default charge tolerance with step limits of 200 ns to 1 us; their codes and figures came out equal to runs at 1e-16 in every printed digit wherever both ran (doc/notes/ci.md), which is how their latch decisions are checked.
+At a charge tolerance of 1e-16 the bench needs no such limit; that the flip came from the charge tolerance is likely, not shown. ngspice's step control holds each capacitor's charge error under reltol times the larger of its charge and chgtol (besides a tolerance on its current), and at the default chgtol of 1e-14 C a femtofarad node of the latch that swings 1 V carries a tenth of that floor, so the control watches it ten times more loosely than its own charge asks. With chgtol=1e-16 the steps shrink by themselves where the latch switches: the decision bench now runs at a 20 ns step limit with about 7,800 steps instead of 92,000 at 1 ns, and every decision was right at the three corners and the four crossing corners (`signoff sim signoff/dryref.toml latch`, `signoff sim crossings/dryref_crossings.toml latch` on the bench of commit 8f8e88b). The power-up bench runs the same way at 200 ns. The whole-circuit benches run first at the default charge tolerance with step limits of 200 ns to 1 us; their codes and figures came out equal to runs at 1e-16 in every printed digit wherever both ran (doc/notes/ci.md), which is how their latch decisions are checked.
