@@ -8,11 +8,15 @@ dryref calibration on transistors, one mismatch sample
 * timeline, reads the comparator as dryref_latch samples it on the falling edge 5 us after the
 * trial code was set, and sets the next code on the trim sources. code 16, the reset code,
 * follows dvdd up and is held to the first decision. the first stage's output is read at the
-* end of a period at three fixed codes: 16, the second trial, which is always 8 or 24, and the
-* end code of the same half, 0 or 31, held for a period after the fifth trial. the first
-* stage's swing saturates a few codes from its trip, and these three readings leave one within
-* reach of any trip. cal then falls with the calibration code set, and the closed loop is read
-* at that code, at its neighbour on the side of the null and at code 16 (at the other
+* end of a period at fixed codes: 16, the second trial, which is always 8 or 24, and the end
+* code of the same half, 0 or 31, held for a period after the fifth trial. the first stage's
+* swing saturates a few codes from its trip, and these readings leave one within reach of any
+* trip. code 31 is read only when the calibration code is 26 or more: below that, code 31 lies
+* five codes or more above the trip, and its reading past the top of the model's window
+* (benches/calmodel.tcl: 0.3 V, reached 3.1 codes above the trip at the design slope), which
+* the model does not use; the fifth trial's code then stays on the pins for that period, which
+* saves a code change. cal then falls with the calibration code set, and the closed loop is
+* read at that code, at its neighbour on the side of the null and at code 16 (at the other
 * neighbour when one of the two is 16)
 vavdd avdd 0 pwl(0 0 2u {vdd})
 vdvdd dvdd 0 pwl(0 0 2u {dvdd})
@@ -63,6 +67,8 @@ let loop_inputs = vector(3)*0 + 1e9
 let loop_vrefs = vector(3)*0 + 1e9
 let walk_settle_mv = 0
 let first_kept = 0
+let end_read = 1
+let on_pins = 16
 
 * pauses: each rising edge from the second trial on, the edge that ends the end code
 * and hands over, then the ends of the first two closed-loop codes (the breakpoints of vmark)
@@ -95,8 +101,8 @@ while p lt 9
   end
 
   * the first stage's output d2 - d1 at the end of a period at a fixed code: code 16 before
-  * the first trial's edge, which keeps it, the second trial, and the end code
-  if p eq 0 or p eq 1 or p eq 5
+  * the first trial's edge, which keeps it, the second trial, and the end code where it is read
+  if p eq 0 or p eq 1 or (p eq 5 and end_read)
     let t_fixed = t_read - 10e-6*(p eq 0)
     let high = 1e9
     let low = 1e9
@@ -133,7 +139,11 @@ while p lt 9
     let trial = cal_code + bit
   end
   if p eq 4
+    let end_read = (first_kept eq 0) or (cal_code ge 26)
     let trial = 31*first_kept
+    if end_read eq 0
+      let trial = on_pins
+    end
   end
   if p eq 5
     alter vcal dc = 0
@@ -190,6 +200,7 @@ while p lt 9
     alter vt2 dc = $&b2
     alter vt1 dc = $&b1
     alter vt0 dc = $&b0
+    let on_pins = trial
     delete all
     if p lt 7
       let t_stop = pauses[p + 1]
@@ -242,7 +253,8 @@ if loop_codes[k16] ne 16
   echo "error: the closed loop was not read at code 16"
   quit 1
 end
-if vecmax(fixed_x) gt 1e8
+let fixed_count = 2 + end_read
+if vecmax(fixed_x[0,fixed_count - 1]) gt 1e8
   echo "error: the first stage was not read at a fixed code"
   quit 1
 end
@@ -256,9 +268,9 @@ echo "cal_dc_error_mv = $&cal_dc_error_mv"
 echo "null_code = $&null_code"
 echo "code_difference = $&code_difference"
 
-* the first stage at the fixed codes and the closed loop at its three codes, for the model
+* the first stage at the fixed codes read and the closed loop at its three codes, for the model
 let k = 0
-while k lt 3
+while k lt fixed_count
   let code_here = fixed_codes[k]
   let x_here = fixed_x[k]
   echo "fixed_code_$&k = $&code_here"

@@ -129,11 +129,16 @@ proc model_inputs {figures} {
         error "vref does not fall as the closed-loop input rises (weight $weight)"
     }
 
+    # two or three fixed codes: the end code 31 is printed only where its reading can lie in
+    # the window (benches/calmodel.sp)
     set fixed_codes {}
     set fixed_outputs {}
-    for {set k 0} {$k < 3} {incr k} {
+    for {set k 0} {[dict exists $figures fixed_code_$k] || [dict exists $figures fixed_x_v_$k]} {incr k} {
         lappend fixed_codes [figure $figures fixed_code_$k]
         lappend fixed_outputs [figure $figures fixed_x_v_$k]
+    }
+    if {[llength $fixed_codes] < 2} {
+        error "fewer than two fixed-code readings of the first stage"
     }
     set trip [trip_code $fixed_codes $fixed_outputs]
     set closed [expr {[lindex $inputs $at16] - 0.5*$step}]

@@ -8,8 +8,9 @@ dryref start-up, 1 ms avdd ramp after dvdd
 vdvdd dvdd 0 pwl(0 0 10u {dvdd})
 vavdd avdd 0 pwl(0 0 10u 0 1010u {vdd})
 
-* clock and reset through 1 kohm, 10 ns edges
-vclk clks 0 pulse(0 {dvdd} 0 10n 10n 4.99u 10u)
+* clock and reset through 1 kohm; the clock has 1 ns edges, as a clock buffer gives (with 10 ns
+* edges, the latches and the logic took 15% more iterations at each edge)
+vclk clks 0 pulse(0 {dvdd} 0 1n 1n 4.999u 10u)
 rclk clks clk 1k
 vrst rsts 0 pwl(0 0 20u 0 20.01u {dvdd})
 rrst rsts rst_n 1k

@@ -169,7 +169,7 @@ Cases from the review of the specification as built
    * - L17
      - The accuracy rows decided on a comparator read 9.9 us after each trial code against avdd/2, and the model's calibration-state offset was the closed-loop offset less the transistors' code difference, so the model's search landed on the transistors' code by construction.
      - medium
-     - calmodel reads each decision where dryref_latch takes it, on the falling clock edge 5 us after the trial code is set. The model takes the calibration-state offset from the first stage's output d2 - d1 at three fixed codes (16, the second trial's 8 or 24, and the end code 0 or 31 of the same half), placed against the second stage's trip level, and its own search finds the code (doc/notes/calmodel.md).
+     - calmodel reads each decision where dryref_latch takes it, on the falling clock edge 5 us after the trial code is set. The model takes the calibration-state offset from the first stage's output d2 - d1 at fixed codes (16, the second trial's 8 or 24, and the end code 0 or 31 of the same half where its reading can lie in the model's window), placed against the second stage's trip level, and its own search finds the code (doc/notes/calmodel.md).
      - calmodel, 30 samples at tt, with the own row cal_model_codes (model's code within one of the transistors' code in every sample); ``make cal-mismatch``, the whole circuit with the latch and the logic on ten samples beside calmodel (doc/notes/calmodel.md).
    * - L18
      - A whole CI run took about 48 minutes on 8 cores and 270 CPU-minutes, more than a 2-core machine's 120 minutes.

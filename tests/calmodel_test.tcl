@@ -76,6 +76,13 @@ check low_trip $figures model_code 8 0
 check low_trip $figures cal_error_mv 9.8 0.03
 check low_trip $figures cal_model_difference_mv 0.0 0.03
 
+# two fixed codes, as the bench prints them when the end code is not read: the same trip from
+# code 16 and the design slope
+set two [write_case two_fixed [regsub -all -line {^fixed_(code|x_v)_2 = .*$} [read_text $high] ""]]
+set figures [run_bench $two]
+check two_fixed $figures trip_code 19.5 1e-4
+check two_fixed $figures model_code 19 0
+
 # the fitted inputs directly: the balanced closed-loop offset lies half a step below the input
 # at code 16, and the calibration-state offset is the trim at the trip code, with its sign
 # turned
@@ -114,6 +121,8 @@ foreach {name codes outputs} {
 set text [read_text $high]
 expect_failure missing_vref [write_case missing_vref [regsub -line {^loop_vref_v_2 = .*$} $text ""]]
 expect_failure missing_fixed [write_case missing_fixed [regsub -line {^fixed_x_v_2 = .*$} $text ""]]
+expect_failure missing_fixed_code [write_case missing_fixed_code [regsub -line {^fixed_code_2 = .*$} $text ""]]
+expect_failure one_fixed [write_case one_fixed [regsub -all -line {^fixed_(code|x_v)_[12] = .*$} $text ""]]
 expect_failure garbled [write_case garbled [string map {"cal_code = 19" "cal_code = nineteen"} $text]]
 expect_failure twice [write_case twice "$text\ncal_code = 19\n"]
 expect_failure rising_vref [write_case rising_vref [string map {"loop_vref_v_0 = 1.221" "loop_vref_v_0 = 1.231" "loop_vref_v_1 = 1.2218" "loop_vref_v_1 = 1.2288"} $text]]

@@ -6,7 +6,7 @@ The calmodel bench (benches/calmodel.sp) calibrates one mismatch sample on trans
 |---|---|---|
 | 0 to 40 us | 16 | d2 - d1 at 39.9 us (fixed code 16) |
 | 40 to 90 us | five trials, MSB first, one a 10 us period | out against avdd/2 on each falling edge, 5 us after the trial was set, as dryref_latch takes it; the bit stays while out is high. The second trial is 8 or 24, and d2 - d1 is read at its end |
-| 90 to 100 us | the other of 8 and 24 | d2 - d1 at 99.9 us |
+| 90 to 100 us | the end code of the half that the second trial entered, 0 or 31; code 31 only for a calibration code of 26 or more, and otherwise the fifth trial's code stays on the pins | d2 - d1 at 99.9 us where the end code was set |
 | 100 us | cal falls with the calibration code set | |
 | 100 to 112 us | calibration code | v(inp) - v(inn) and vref at 111.9 us, the input again 3 us earlier |
 | 112 to 120 us | its neighbour toward the closed loop's null | the same |
@@ -15,7 +15,7 @@ The calmodel bench (benches/calmodel.sp) calibrates one mismatch sample on trans
 | figure | meaning |
 |---|---|
 | cal_code | the code of the five decisions at the logic's timing |
-| fixed_code_K, fixed_x_v_K | d2 - d1 at the end of a period at codes 16, 8 and 24 (K = 0, 1, 2) |
+| fixed_code_K, fixed_x_v_K | d2 - d1 at the end of a period at code 16 (K = 0), the second trial's 8 or 24 (K = 1) and the end code 0 or 31 (K = 2, printed only where it was read) |
 | loop_code_K, loop_input_mv_K, loop_vref_v_K | the closed loop at its three codes, in the order read |
 | null_code | the closed loop's null, the highest code whose input is negative: the calibration code or its neighbour when the input changes sign between them, otherwise the floor of a straight line through the three codes |
 | code_difference | cal_code minus null_code |
@@ -41,6 +41,8 @@ signoff runs the bench as `tclsh benches/calmodel.tcl`. It runs the deck through
 
 The trip code is continuous and comes from the first stage alone. The second stage trips where d2 - d1 reaches 76.8 mV, and below the trip d2 - d1 rises 70.9 mV a code. Both are design values of the part without mismatch at tt, from `make cal-transfer` (benches/cal_transfer.sp: calibrating, codes 8 to 24 at 8 us a code, d2 - d1 read where out falls through avdd/2, and the slope over the codes up to 0.3 V below that level). On commit 570aff9 it printed trip_x_v = 0.0768 V and gain_v = 0.0709 V; its measurement is tested in tests/measure.tcl on tests/cases/cal_transfer_known.cir. Readings between -0.8 and +0.3 V are taken as linear; outside that window the first stage's swing compresses them. The trip code is interpolated between the two readings that bracket 77 mV when both lie in the window, and otherwise found from the reading in the window nearest 77 mV with the design slope. The model's own successive approximation then finds its code from this offset, with no use of the transistors' decisions. The other parameters are the nominal design values of model/design.tcl, not block runs. The testbench runs the calibration through rtl/dryref_cal.sv at 100 kHz and prints model_code and cal_error_mv (vref minus 1.220 V at the model's code). calmodel.tcl adds step_mv, weight, trip_code, offset_cal_mv, model_units, model_load_scale, model_weight, model_code_difference (the model's code minus cal_code) and cal_model_difference_mv (cal_error_mv minus cal_dc_error_mv).
 
+The end code 31 is read only where the calibration code is 26 or more. The window's top, 0.3 V, lies 3.1 codes above the trip at the design slope, and below code 26 code 31 lies more than five codes above the trip, so its reading lies past the window and the model does not use it; the fifth trial's code then stays on the pins for that period, which saves one code change, about 200 of a sample's 2,100 time points. The window's foot, -0.8 V, lies 12 codes below the trip, so code 0 can be in the window for any code of the lower half, and is read in every such sample. On samples 1 to 8 of CI's draw (`signoff sim signoff/dryref.toml calmodel --corner tt --samples 8`, before and after), the four samples of the upper half had read code 31 at 0.576 to 0.595 V, far past the window; after the change every code, trip code and error printed was the same, the other figures moved at most in their last printed digit (the closed-loop input by 1 nV, walk_settle_mv by 6 nV), and those four samples ran 69 to 72 s against 75 to 89 s.
+
 When the model's code equals the transistors' code, cal_error_mv is the model's vref at the same code as cal_dc_error_mv and differs from it only by the model's error there. The two figures part where the codes part, which the row cal_model_codes holds to one code.
 
 tests/calmodel_test.tcl runs the model half on figures printed by the bench's control block on tests/cases/calmodel_known.cir (tests/cases/calmodel_figures_*.txt): the code and error of both cases (19 and 1.0 mV, 8 and 9.8 mV) within 0.03 mV, the fitted step, weight, trip code and offsets, the trip code bracketed, from the nearest reading, beyond both ends and with the readings in another order, and refusals of a falling or saturated first stage, a repeated code, a missing, garbled or repeated figure, a vref that rises with the input, no reading at code 16, a single closed-loop code and a missing file.
@@ -65,7 +67,8 @@ tests/measure.tcl runs the bench's control block against tests/cases/calmodel_kn
 
 | case | expected |
 |---|---|
-| trip 19.5, null 11.5 | cal_code 19, null_code 11 (from the line), difference 8, precal 3.4 mV, cal_dc_error 1.0 mV, the three fixed readings, closed loop at 19, 18 and 16 |
+| trip 19.5, null 11.5 | cal_code 19, null_code 11 (from the line), difference 8, precal 3.4 mV, cal_dc_error 1.0 mV, the fixed readings at 16 and 24 and none at 31, closed loop at 19, 18 and 16 |
+| trip 26.5 and 25.5 | the end code 31 read at calibration code 26, and not read at 25 |
 | trip 8.5, null 22.5 | cal_code 8, null_code 22, difference -14, cal_dc_error 9.8 mV |
 | trip and null at 12.5; trip 13.5, null 12.5 | null_code 12 from the sign change, on either side of the calibration code |
 | trip and null at 16.5 | cal_code 16, closed loop at 16, 17 and 15 |
