@@ -28,7 +28,7 @@ ngspice's `meas` keeps seven significant digits (1.227551e+00), so a difference 
 | 4, commit 1b71031 | calmodel's supplies ramped over 2 us instead of 20 us: of four samples that had stalled at every limit in their ramp, three ran through it at 200 ns and 1e-14 | the check run below |
 | 5, commit 8f8e88b | tc, trim and loadstep ramp their supplies over 2 us, as calmodel does; loadstep's edges at 25 and 45 us with 20 us windows (a 65 us run instead of 120 us), with a check that vref moves by less than 5 uV over the 5 us before each edge and before each window's end; step limits raised where a fixed limit or the print step had set the count: trim 200 ns first (from 50), cal 200 ns (100), startup 1 us (500 ns), calmodel 500 ns (200), lsup 20 and 200 ns (the 1 and 20 ns print steps); latch and latch_ramp at chgtol 1e-16 with 20 and 200 ns limits (from 1 and 20 ns at the default); loop's seeding transient 40 us on a 2 us ramp (80 us on 10 us); calmodel's retry list changes the charge tolerance before the limit, since a ramp stall comes at the same time at every limit | the check run below: 138.9 CPU-minutes and 19.7 minutes on eight cores. Trials before it, `signoff sim` of one bench: tc ran at its first limit at every corner and supply (slow_cold 200 s against 521 s at 10 ns) with every figure equal; trim at 200 ns gave the figures of the 50 ns runs; loadstep at slow_cold ran at 20 ns and 1e-14 where it had needed 10 ns and 1e-16 (ring ratio 0.0535 against 0.0523); the latch bench took 27 s for the three corners against 145 s a corner, every decision right at the three corners and the four crossings; calmodel samples 1 to 6 at 500 ns gave every printed figure of the 200 ns runs with 13% fewer points. Tried and not kept: a 200 ns limit for loadstep (ring ratio 0.068 against 0.060, above); the bias_kick bench at 200 ns (9,200 to 9,900 points against 7,500 at 20 ns); calmodel's supplies over 1 us (more points than over 2 us, and stalls at 50 and 100 us); loop's operating point always from the seed (the seeded operating point at tt took more than 4.5 minutes, where the whole run from ngspice's own start takes about 110 s) |
 | 6, commit 10a4f83 | loop and psrr with KLU; benches/retry.tcl runs their seeded operating point with the sparse solver, because KLU refuses a nodeset on some nodes ('KLU mode cannot create a new element'), and tests that it drops klu from that deck alone; cal and calmodel try a charge tolerance of 4e-15 before 1e-15 after a stall in the ramp | the check run below: 149.8 CPU-minutes and 21.3 minutes on eight cores, on a day when the machine ran slower (below). `signoff sim` of one bench before it: loop took 85, 135 and 62 s at tt, slow_cold and fast_hot (129, 298 and 117 s in the check run of 8f8e88b) and psrr 58, 49 and 40 s (68, 64 and 102 s), every figure equal; at slow_cold loop's own start failed in 33 s instead of 144. Four of the five calmodel samples that had stalled in the ramp at 1e-14 ran through at 4e-15 with a quarter fewer points than at 1e-15 and the same figures to six digits; cal at tt ran at 4e-15 in 196 s (253 s at 1e-15), settled at 103.36 us against 103.25. Tried and not kept: tc with KLU (its temperature sweep failed at 85 C at slow_cold, as in attempt 1); calmodel at 2e-14 after a stall (all five stalled again); `.options maxord=3` in calmodel (the same number of points to the last; whether ngspice took the option was not checked) |
-| 7, this commit | calmodel leaves the fifth trial's code on the pins instead of setting the end code 31 where the calibration code is under 26, since that reading lies past the model's window (doc/notes/calmodel.md); startup's clock has 1 ns edges instead of 10 ns | the check run below. `signoff sim` of one bench before it: calmodel samples 1 to 8 gave the same codes and errors, and the four samples of the upper half ran 69 to 72 s against 75 to 89 s; a 200 us piece of startup at tt took 8,903 Newton iterations with 1 ns edges against 10,319 with 10 ns (1,949 and 2,056 accepted points), and the three whole startup runs printed the figures of the 10 ns runs (tt equal in every digit, vce_peak_v at slow_cold 1.33346 against 1.333). Tried and not kept: calmodel from the operating point with the supplies up instead of the ramp (two of eight samples found no operating point, after gmin and source stepping, and where it converged it took 12 s of gmin stepping, about what the ramp costs; the figures were equal where it ran); trim as a dc sweep of the code in the closed loop (slower than the transient: every code went through gmin stepping, and none of the three temperatures had finished after 3.5 minutes); the charge tolerance 1e-13, trtol 20, trapezoidal integration, and 1, 30 or 100 pF instead of 10 pF on calmodel's trim pins (each stalled in the supply ramp in six of seven samples or in the one tried); trim at a 500 ns limit (10% less time at 27 and 85 C, two more stalls at -40 C, the same figures); 1 ns clock edges in cal: its settling time moved by 10 us, one clock period, at slow_cold and fast_hot (113.4 and 112.8 us), likely because the bench releases reset at 20 us, on a clock edge, and the faster edge now passes before the reset does; cal keeps its 10 ns edges (in startup the logic waits for ready, hundreds of microseconds later, and its figures did not move); the 100 dummy npn13G2 of the core arrays cost nothing measurable (a sample without them ran 52.6 s against 53.3 s) |
+| 7, this commit | calmodel leaves the fifth trial's code on the pins instead of setting the end code 31 where the calibration code is under 26, since that reading lies past the model's window (doc/notes/calmodel.md); startup's clock has 1 ns edges instead of 10 ns | the check run below. `signoff sim` of one bench before it: calmodel samples 1 to 8 gave the same codes and errors, and the four samples of the upper half ran 69 to 72 s against 75 to 89 s; a 200 us piece of startup at tt took 8,903 Newton iterations with 1 ns edges against 10,319 with 10 ns (1,949 and 2,056 accepted points), and the three whole startup runs printed the figures of the 10 ns runs (tt equal in every digit, vce_peak_v at slow_cold 1.33346 against 1.333). Tried and not kept: calmodel from the operating point with the supplies up instead of the ramp (two of eight samples found no operating point, after gmin and source stepping, and where it converged it took 12 s of gmin stepping, about what the ramp costs; the figures were equal where it ran); trim as a dc sweep of the code in the closed loop (slower than the transient: every code went through gmin stepping, and none of the three temperatures had finished after 3.5 minutes); the charge tolerance 1e-13, trtol 20, trapezoidal integration, and 1, 30 or 100 pF instead of 10 pF on calmodel's trim pins (each stalled in the supply ramp in six of seven samples or in the one tried); trim at a 500 ns limit (10% less time at 27 and 85 C, two more stalls at -40 C, the same figures); 1 ns clock edges in cal: its settling time moved by 10 us, one clock period, at slow_cold and fast_hot (113.4 and 112.8 us), likely because the bench releases reset at 20 us, on a clock edge, and the faster edge now passes before the reset does; cal keeps its 10 ns edges (in startup the logic waits for ready, hundreds of microseconds later, and its figures did not move); the bias_kick bench at the default charge tolerance (9,595 steps against 14,255 at tt, the same kick currents, but a stall in xq1 at 10.3 us at slow_cold; the deck runs without the retry runner); the 100 dummy npn13G2 of the core arrays cost nothing measurable (a sample without them ran 52.6 s against 53.3 s) |
 
 ## Check run of commit 10a4f83
 
