@@ -104,7 +104,8 @@ Every transistor figure below comes from the whole circuit (every block as trans
 logic acting where the row says so) with the three drawn blocks (dryref_qpair, dryref_rptat,
 dryref_inpair) taken from their capacitance extraction and the other blocks as schematics with
 estimated wire loads, called "extracted core" here. Unless the run column says otherwise, a
-figure comes from the `signoff run signoff/dryref.toml` of the CI check of commit 10a4f83.
+figure comes from the `signoff run signoff/dryref.toml` of the CI check of commit 0d18fb0; every
+figure shown equals that of the check of commit 10a4f83.
 
 .. list-table::
    :header-rows: 1

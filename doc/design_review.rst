@@ -174,7 +174,7 @@ Cases from the review of the specification as built
    * - L18
      - A whole CI run took about 48 minutes on 8 cores and 270 CPU-minutes, more than a 2-core machine's 120 minutes.
      - medium
-     - ngspice's default charge tolerance first in every transient bench's list, with the old settings as fallbacks after a stall; KLU in the transient benches; windows cut to what their rows read (cal, startup, trim, loadstep); calmodel's closed loop read at three codes instead of a second search; longer step limits with breakpoints at the code changes in calmodel and tc; the DAC faults aimed at a block bench; 2 us supply ramps in tc, trim and loadstep; step limits raised where a fixed limit or ngspice's print-step default had set the step count; the latch benches at a charge tolerance of 1e-16, which lets the step control follow their femtofarad nodes instead of a 1 ns limit. loop and psrr with KLU. The check run of commit 10a4f83 took 21.3 minutes on eight cores and 149.8 CPU-minutes; the same benches of commit 8f8e88b took 138.9 to 186.1 CPU-minutes in three runs, because this machine's speed varies, so the budget holds without the room that the next issues need; held to two cores, the check of commit c808c3d took 76.8 of CI's 120 minutes (doc/notes/ci.md).
+     - ngspice's default charge tolerance first in every transient bench's list, with the old settings as fallbacks after a stall; KLU in the transient benches; windows cut to what their rows read (cal, startup, trim, loadstep); calmodel's closed loop read at three codes instead of a second search; longer step limits with breakpoints at the code changes in calmodel and tc; the DAC faults aimed at a block bench; 2 us supply ramps in tc, trim and loadstep; step limits raised where a fixed limit or ngspice's print-step default had set the step count; the latch benches at a charge tolerance of 1e-16, which lets the step control follow their femtofarad nodes instead of a 1 ns limit. loop and psrr with KLU; calmodel's end code 31 read only where the model can use its reading; startup's clock with 1 ns edges. The check run of commit 0d18fb0 took 15.7 minutes on eight cores and 107.9 CPU-minutes. This machine's speed varies from day to day, and the same work has taken 108 to 186 CPU-minutes (149.8 in the check run of commit 10a4f83); held to two cores on a slow day, the check of commit c808c3d took 76.8 of CI's 120 minutes at 151 CPU-minutes (doc/notes/ci.md).
      - the CI record in doc/notes/ci.md, with wall time, CPU time and CPU-minutes by bench.
    * - L19
      - On a fresh clone ``make cal`` stopped at once, because the drawn core's GDS came only from ``make layout`` or ``make test``.

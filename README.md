@@ -17,7 +17,7 @@ DRYREF is a 1.22 V bandgap reference for an IHP SG13G2 sub-GHz transceiver. It r
 
 ## Results
 
-The core's three matched blocks are drawn (layout/, Magic Tcl) and every bench of the whole circuit simulates their capacitance extraction: dryref_qpair, dryref_rptat and dryref_inpair are extracted, and the other blocks are schematics with junction areas computed by the kit and estimated wire loads. signoff's table calls every row 'met on the schematic', because the other blocks are schematics; the deck of each run holds the three drawn blocks as extracted netlists with their wiring capacitance. The figures below come from the `signoff run signoff/dryref.toml` of a `.ci/run` check on a clean clone of commit 10a4f83, which ended SIGNOFF PASS with all 43 items met and the three planted faults caught (doc/notes/ci.md). Against the check run of commit 1b71031, the figures shown moved only where the benches' step limits and charge tolerances changed: the settling times of cal (103.36, 103.45 and 102.84 us, from 103.34, 103.47 and 102.94 us; the table before showed 103.4 at slow_cold, a rounding slip) and the load step at slow_cold (0.053, 3.30 mV and 0.56 us, from 0.052, 3.31 mV and 0.55 us), which now runs at a 20 ns step limit and the default charge tolerance.
+The core's three matched blocks are drawn (layout/, Magic Tcl) and every bench of the whole circuit simulates their capacitance extraction: dryref_qpair, dryref_rptat and dryref_inpair are extracted, and the other blocks are schematics with junction areas computed by the kit and estimated wire loads. signoff's table calls every row 'met on the schematic', because the other blocks are schematics; the deck of each run holds the three drawn blocks as extracted netlists with their wiring capacitance. The figures below come from the `signoff run signoff/dryref.toml` of a `.ci/run` check on a clean clone of commit 0d18fb0, which ended SIGNOFF PASS with all 43 items met and the three planted faults caught (doc/notes/ci.md); every figure shown equals that of the check run of commit 10a4f83. Against the check run of commit 1b71031, the figures shown moved only where the benches' step limits and charge tolerances changed: the settling times of cal (103.36, 103.45 and 102.84 us, from 103.34, 103.47 and 102.94 us; the table before showed 103.4 at slow_cold, a rounding slip) and the load step at slow_cold (0.053, 3.30 mV and 0.56 us, from 0.052, 3.31 mV and 0.55 us), which now runs at a 20 ns step limit and the default charge tolerance.
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
@@ -64,7 +64,7 @@ The drawn blocks, each judged alone by its own configuration (`signoff run signo
 | dryref_rptat | 24 + 16 equal rppd units interleaved, a dummy at each end | 2587 um2 | clean, match | no N+ area |
 | dryref_inpair | 2 x 6 fingers in ABBA order, a dummy at each end | 272 um2 | clean, match | 5.4 um |
 
-Every row of the specification is built, and signoff/pending is empty. The datasheet (doc/datasheet.rst) has the curves behind these rows and the output noise, an estimate from .noise (`make noise`). The runs at the crossings of the specification's ranges are in doc/notes/crossings.md. The check run of commit 10a4f83 took 21.3 minutes on eight cores and 149.8 CPU-minutes (user and system time of the whole `.ci/run`), within CI's budgets of 30 minutes and 150 CPU-minutes but by 0.2 CPU-minutes: this machine's speed varies from run to run by up to a third, and the same benches of an earlier commit took from 138.9 to 186.1 CPU-minutes in three runs. Held to two cores, the same check took 76.8 of the 120 minutes that CI allows there (doc/notes/ci.md).
+Every row of the specification is built, and signoff/pending is empty. The datasheet (doc/datasheet.rst) has the curves behind these rows and the output noise, an estimate from .noise (`make noise`). The runs at the crossings of the specification's ranges are in doc/notes/crossings.md. The check run of commit 0d18fb0 took 15.7 minutes on eight cores and 107.9 CPU-minutes (user and system time of the whole `.ci/run`), within CI's budgets of 30 minutes and 150 CPU-minutes. This machine's speed varies from day to day: the same work has taken from 108 to 186 CPU-minutes, and on a slow day the check of commit c808c3d, held to two cores, took 76.8 of the 120 minutes that CI allows there at 151 CPU-minutes (doc/notes/ci.md).
 
 ## Commands
 

@@ -8,13 +8,15 @@ The CPU time of a run is set by the number of time points that ngspice takes on 
 - A step of the trim code costs 250 to 600 points (level shifters, DAC switches, the comparator's output swing and the first stage's settling).
 - The step limit of a run applies to the whole run, because ngspice keeps it across `stop` and `resume`; an `option` given at a pause does not change chgtol either. The limits of 10 to 50 ns that keep the ramps of cal, tc, trim, loadstep and calmodel through the npn13G2 stall (doc/notes/core.md) set a floor of 20 to 100 points a microsecond.
 
+A `perf` profile of one calmodel sample at the default charge tolerance (attempt 7) put 25% of the time in the PSP model of the 174 MOS (its eval, setup and load), 19% in the math library (mostly pow) and 48% in ngspice itself, which includes the 612 VBIC instances and the KLU solver. The same sample without the arrays' 100 dummy npn13G2, whose terminals all sit on vss, ran 52.6 s against 53.3 s, so the number of npn13G2 units is not the lever that it seemed.
+
 The charge tolerance was the lever. The benches had run at chgtol=1e-16, against ngspice's default of 1e-14, since it cured stalls at slow_cold. With 1e-14 the same edges take 61% fewer points (1131 against 2910 in the bench above), and the figures of cal, startup, trim, tc and calmodel came out equal to the 1e-16 runs in every printed digit, at every corner where the run went through. At 1e-14 some runs stall in the ramp, between 3 and 12 us (cal at tt, tc, trim at -40 and 85 C, loadstep at slow_cold), so benches/retry.tcl now takes a charge tolerance with each step limit of its list and falls back to the limits that ran before; a stall in the ramp costs a few seconds. At 1e-15, startup stalled at fast_hot at 642 us, so startup goes from 1e-14 straight to 1e-16.
 
 Where a step limit or ngspice's default limit sets the count, the points are a floor that the circuit does not ask for. `tran TSTEP TSTOP` without a limit takes the smaller of TSTEP and a fiftieth of the run as its limit, so lsup's `tran 1n 30u` ran 30,000 steps and its `tran 20n 1.1m` 55,000; loadstep at a 20 ns limit over 120 us and trim at 50 ns over 297 us ran within a few percent of their floors (6,266 points against 6,000, 9,526 against 5,940 plus the code steps). A profile of one calmodel sample at a 200 ns limit (2,427 points, 13,070 Newton iterations, 760 rejected steps, 56 of 84 s in loading the matrix) put 450 points in the 2 us supply ramp, 50 points in each quiet 10 us, and about 150 to 300 at each code change, 60 of them in the 2 ns in which the level shifters and the DAC switches turn over.
 
 The charge tolerance also decides what the step control sees. Each capacitor's charge error is held under reltol times the larger of its charge and chgtol (besides a tolerance on its current), so at 1e-14 C a femtofarad node that swings 1 V is watched ten times more loosely than its own charge asks. The latch benches had held the step at 1 ns (doc/notes/latch.md); at 1e-16 the steps shrink by themselves where the latch switches, and they run at 20 and 200 ns with the same decisions. Small ringing on a large level is likely watched loosely for the other reason, the relative term: a load step's ringing of 0.2 mV on vref is under two parts in 10,000 of its 1.22 V, near reltol, so loadstep keeps its 20 ns limit (at 200 ns its ring ratio read 0.068 against 0.060).
 
-The same work costs different CPU time from one run to the next on this machine. `.ci/run` on clean clones of commits 8f8e88b, ed1b8e7 and 5e09518, whose benches are the same (the later two add notes and comments), took 138.9, 186.1 and 162.4 CPU-minutes and 19.7, 26.1 and 22.7 minutes, with the same limits used in every run and the same number of points in each (13,075 in startup at tt, 2,100 in calmodel's sample 1): every bench ran 15 to 35% slower in the second and third runs. No other job ran beside them (vmstat in the third showed eight running processes, 99% user time and no steal), so the spread is the machine's. A single check run therefore tells the budget to within about a third, and the budget needs that much room.
+The same work costs different CPU time from one run to the next on this machine. `.ci/run` on clean clones of commits 8f8e88b, ed1b8e7 and 5e09518, whose benches are the same (the later two add notes and comments), took 138.9, 186.1 and 162.4 CPU-minutes and 19.7, 26.1 and 22.7 minutes, with the same limits used in every run and the same number of points in each (13,075 in startup at tt, 2,100 in calmodel's sample 1): every bench ran 15 to 35% slower in the second and third runs. No other job ran beside them (vmstat in the third showed eight running processes, 99% user time and no steal), so the spread is the machine's. On a faster day the same benches took 108.2 CPU-minutes (the `.ci/run` of commit 4719113, whose benches are those of 10a4f83, in the section on commit 0d18fb0): the same work has taken 108 to 186 CPU-minutes. A single check run therefore tells the budget to within about a third either way.
 
 ngspice's `meas` keeps seven significant digits (1.227551e+00), so a difference of two readings of vref is good to about 1 uV; the benches read small differences on a signal less a constant, as loadstep's drift check does.
 
@@ -28,7 +30,37 @@ ngspice's `meas` keeps seven significant digits (1.227551e+00), so a difference 
 | 4, commit 1b71031 | calmodel's supplies ramped over 2 us instead of 20 us: of four samples that had stalled at every limit in their ramp, three ran through it at 200 ns and 1e-14 | the check run below |
 | 5, commit 8f8e88b | tc, trim and loadstep ramp their supplies over 2 us, as calmodel does; loadstep's edges at 25 and 45 us with 20 us windows (a 65 us run instead of 120 us), with a check that vref moves by less than 5 uV over the 5 us before each edge and before each window's end; step limits raised where a fixed limit or the print step had set the count: trim 200 ns first (from 50), cal 200 ns (100), startup 1 us (500 ns), calmodel 500 ns (200), lsup 20 and 200 ns (the 1 and 20 ns print steps); latch and latch_ramp at chgtol 1e-16 with 20 and 200 ns limits (from 1 and 20 ns at the default); loop's seeding transient 40 us on a 2 us ramp (80 us on 10 us); calmodel's retry list changes the charge tolerance before the limit, since a ramp stall comes at the same time at every limit | the check run below: 138.9 CPU-minutes and 19.7 minutes on eight cores. Trials before it, `signoff sim` of one bench: tc ran at its first limit at every corner and supply (slow_cold 200 s against 521 s at 10 ns) with every figure equal; trim at 200 ns gave the figures of the 50 ns runs; loadstep at slow_cold ran at 20 ns and 1e-14 where it had needed 10 ns and 1e-16 (ring ratio 0.0535 against 0.0523); the latch bench took 27 s for the three corners against 145 s a corner, every decision right at the three corners and the four crossings; calmodel samples 1 to 6 at 500 ns gave every printed figure of the 200 ns runs with 13% fewer points. Tried and not kept: a 200 ns limit for loadstep (ring ratio 0.068 against 0.060, above); the bias_kick bench at 200 ns (9,200 to 9,900 points against 7,500 at 20 ns); calmodel's supplies over 1 us (more points than over 2 us, and stalls at 50 and 100 us); loop's operating point always from the seed (the seeded operating point at tt took more than 4.5 minutes, where the whole run from ngspice's own start takes about 110 s) |
 | 6, commit 10a4f83 | loop and psrr with KLU; benches/retry.tcl runs their seeded operating point with the sparse solver, because KLU refuses a nodeset on some nodes ('KLU mode cannot create a new element'), and tests that it drops klu from that deck alone; cal and calmodel try a charge tolerance of 4e-15 before 1e-15 after a stall in the ramp | the check run below: 149.8 CPU-minutes and 21.3 minutes on eight cores, on a day when the machine ran slower (below). `signoff sim` of one bench before it: loop took 85, 135 and 62 s at tt, slow_cold and fast_hot (129, 298 and 117 s in the check run of 8f8e88b) and psrr 58, 49 and 40 s (68, 64 and 102 s), every figure equal; at slow_cold loop's own start failed in 33 s instead of 144. Four of the five calmodel samples that had stalled in the ramp at 1e-14 ran through at 4e-15 with a quarter fewer points than at 1e-15 and the same figures to six digits; cal at tt ran at 4e-15 in 196 s (253 s at 1e-15), settled at 103.36 us against 103.25. Tried and not kept: tc with KLU (its temperature sweep failed at 85 C at slow_cold, as in attempt 1); calmodel at 2e-14 after a stall (all five stalled again); `.options maxord=3` in calmodel (the same number of points to the last; whether ngspice took the option was not checked) |
-| 7, this commit | calmodel leaves the fifth trial's code on the pins instead of setting the end code 31 where the calibration code is under 26, since that reading lies past the model's window (doc/notes/calmodel.md); startup's clock has 1 ns edges instead of 10 ns | the check run below. `signoff sim` of one bench before it: calmodel samples 1 to 8 gave the same codes and errors, and the four samples of the upper half ran 69 to 72 s against 75 to 89 s; a 200 us piece of startup at tt took 8,903 Newton iterations with 1 ns edges against 10,319 with 10 ns (1,949 and 2,056 accepted points), and the three whole startup runs printed the figures of the 10 ns runs (tt equal in every digit, vce_peak_v at slow_cold 1.33346 against 1.333). Tried and not kept: calmodel from the operating point with the supplies up instead of the ramp (two of eight samples found no operating point, after gmin and source stepping, and where it converged it took 12 s of gmin stepping, about what the ramp costs; the figures were equal where it ran); trim as a dc sweep of the code in the closed loop (slower than the transient: every code went through gmin stepping, and none of the three temperatures had finished after 3.5 minutes); the charge tolerance 1e-13, trtol 20, trapezoidal integration, and 1, 30 or 100 pF instead of 10 pF on calmodel's trim pins (each stalled in the supply ramp in six of seven samples or in the one tried); trim at a 500 ns limit (10% less time at 27 and 85 C, two more stalls at -40 C, the same figures); 1 ns clock edges in cal: its settling time moved by 10 us, one clock period, at slow_cold and fast_hot (113.4 and 112.8 us), likely because the bench releases reset at 20 us, on a clock edge, and the faster edge now passes before the reset does; cal keeps its 10 ns edges (in startup the logic waits for ready, hundreds of microseconds later, and its figures did not move); the bias_kick bench at the default charge tolerance (9,595 steps against 14,255 at tt, the same kick currents, but a stall in xq1 at 10.3 us at slow_cold; the deck runs without the retry runner); the 100 dummy npn13G2 of the core arrays cost nothing measurable (a sample without them ran 52.6 s against 53.3 s) |
+| 7, commit fbc8f79 (notes in 0d18fb0) | calmodel leaves the fifth trial's code on the pins instead of setting the end code 31 where the calibration code is under 26, since that reading lies past the model's window (doc/notes/calmodel.md); startup's clock has 1 ns edges instead of 10 ns | the check run below: 107.9 CPU-minutes and 15.7 minutes on eight cores; the same `.ci/run` of commit 4719113 (attempt 6's benches) right after it took 108.2 CPU-minutes, so on that day the saving was within the spread between two runs (startup 16.8 against 18.8 minutes, calmodel 41.7 against 43.0, trim, unchanged, 7.9 against 6.9). The counts show it: `signoff sim` of one bench before it: calmodel samples 1 to 8 gave the same codes and errors, and the four samples of the upper half ran 69 to 72 s against 75 to 89 s; a 200 us piece of startup at tt took 8,903 Newton iterations with 1 ns edges against 10,319 with 10 ns (1,949 and 2,056 accepted points), and the three whole startup runs printed the figures of the 10 ns runs (tt equal in every digit, vce_peak_v at slow_cold 1.33346 against 1.333). Tried and not kept: calmodel from the operating point with the supplies up instead of the ramp (two of eight samples found no operating point, after gmin and source stepping, and where it converged it took 12 s of gmin stepping, about what the ramp costs; the figures were equal where it ran); trim as a dc sweep of the code in the closed loop (slower than the transient: every code went through gmin stepping, and none of the three temperatures had finished after 3.5 minutes); the charge tolerance 1e-13, trtol 20, trapezoidal integration, and 1, 30 or 100 pF instead of 10 pF on calmodel's trim pins (each stalled in the supply ramp in six of seven samples or in the one tried); trim at a 500 ns limit (10% less time at 27 and 85 C, two more stalls at -40 C, the same figures); 1 ns clock edges in cal: its settling time moved by 10 us, one clock period, at slow_cold and fast_hot (113.4 and 112.8 us), likely because the bench releases reset at 20 us, on a clock edge, and the faster edge now passes before the reset does; cal keeps its 10 ns edges (in startup the logic waits for ready, hundreds of microseconds later, and its figures did not move); the bias_kick bench at the default charge tolerance (9,595 steps against 14,255 at tt, the same kick currents, but a stall in xq1 at 10.3 us at slow_cold; the deck runs without the retry runner); the 100 dummy npn13G2 of the core arrays cost nothing measurable (a sample without them ran 52.6 s against 53.3 s) |
+
+## Check run of commit 0d18fb0
+
+`.ci/run` on a clean clone of commit 0d18fb0 (attempt 7) with an empty HOME and a copy of shared/ beside it, with no other job on the machine, timed as `command time -f "%e %U %S" bash .ci/run`: exit 0 after 943 s wall (15.7 minutes), 6427 s user and 49 s system, so 107.9 CPU-minutes. SIGNOFF PASS for dryref (43 of 43 items in 825 s; the three faults caught in 15 s) and for dryref_qpair, dryref_rptat and dryref_inpair; the lock check compared equal. The project tests passed (logic 1795 checks and 41 cases, calmodel 40, modeltc 53, flow 30, measure 161, retry 45, rule measure 53).
+
+Right after it, the same `.ci/run` on a clean clone of commit 4719113, whose benches are those of attempt 6 (10a4f83), in the same way: exit 0 after 934 s wall (15.6 minutes), 6446 s user and 47 s system, so 108.2 CPU-minutes, SIGNOFF PASS for dryref (43 of 43) and the three drawn blocks. The two runs' values.csv are equal line for line, and equal the figures of the check run of commit 10a4f83 that README and the datasheet give. The machine ran faster on this day than on any day before: tc, trim, loadstep, bias_kick, lsup and latch, which attempts 6 and 7 left as they were, ran 9 to 26% faster in the run of 4719113 than in the check run of commit 8f8e88b.
+
+Run time of each bench in the two runs, from the files in its run folders:
+
+| bench | runs | 0d18fb0, minutes | 4719113, minutes | step limit and charge tolerance used, 0d18fb0 |
+|---|---|---|---|---|
+| calmodel | 30 | 41.7 | 43.0 | 500 ns and 1e-14 in 23 samples, 4e-15 in 4 and 1e-15 in 3 (4719113: 24, 4 and 2); the end code read in 11 samples |
+| startup | 3 | 16.8 | 18.8 | 1 us and 1e-14 |
+| tc | 6 | 12.8 | 12.4 | 200 ns and 1e-14 |
+| trim | 3 | 7.9 | 6.9 | 200 ns and 1e-14; 100 ns at -40 C after two stalls in the ramp |
+| cal | 3 | 7.5 | 7.2 | 200 ns and 1e-14; 4e-15 at tt after a stall in the ramp |
+| loop | 3 | 3.6 | 3.6 | |
+| loadstep | 3 | 2.8 | 2.7 | 20 ns and 1e-14 |
+| bias_kick | 3 | 2.3 | 2.0 | |
+| flow | 1 | 1.7 | 1.6 | |
+| psrr | 3 | 1.6 | 1.7 | |
+| lsup | 3 | 1.4 | 1.2 | |
+| modeltc | 1 | 1.1 | 1.1 | |
+| latch_ramp, latch | 6 | 1.8 | 1.7 | |
+| dac, bias, bias_ramp, bias_temp, logic | 13 | 1.0 | 1.0 | |
+| spec check, all benches | 77 | 104.3 | 104.8 | |
+
+Benches that neither commit changed moved by up to 15% between the two runs (trim 7.9 against 6.9, bias_kick 2.3 against 2.0), so attempt 7's saving does not show in one pair of runs; its counts do (attempt 7 above). In the run of 0d18fb0, calmodel's sample 16 stalled at 1e-14 at 100.007 us, at the hand-over, where it had run through in the bench before (its trajectory now holds the fifth trial's code from 90 us), and ran at 1e-15: one more whole sample run. The hand-over is the next issue's.
+
+Both runs are within 30 minutes on eight cores and 150 CPU-minutes, with 42 CPU-minutes to spare on this day. The same work has taken 108 to 186 CPU-minutes on this machine; held to two cores on a slow day (the run of commit c808c3d below), 151 CPU-minutes took 76.8 minutes of wall time, so the slowest run measured, 186 CPU-minutes, would take about 95 of CI's 120 minutes on two cores, if wall time on two cores follows CPU time as it did there. What is left, and why, is as after attempt 6 (below): calmodel, startup and tc are two thirds of the total and near their floors in this form.
 
 ## Check run of commit 10a4f83
 
