@@ -60,7 +60,9 @@ Run time of each bench in the two runs, from the files in its run folders:
 
 Benches that neither commit changed moved by up to 15% between the two runs (trim 7.9 against 6.9, bias_kick 2.3 against 2.0), so attempt 7's saving does not show in one pair of runs; its counts do (attempt 7 above). In the run of 0d18fb0, calmodel's sample 16 stalled at 1e-14 at 100.007 us, at the hand-over, where it had run through in the bench before (its trajectory now holds the fifth trial's code from 90 us), and ran at 1e-15: one more whole sample run. The hand-over is the next issue's.
 
-Both runs are within 30 minutes on eight cores and 150 CPU-minutes, with 42 CPU-minutes to spare on this day. The same work has taken 108 to 186 CPU-minutes on this machine; held to two cores on a slow day (the run of commit c808c3d below), 151 CPU-minutes took 76.8 minutes of wall time, so the slowest run measured, 186 CPU-minutes, would take about 95 of CI's 120 minutes on two cores, if wall time on two cores follows CPU time as it did there. What is left, and why, is as after attempt 6 (below): calmodel, startup and tc are two thirds of the total and near their floors in this form.
+A last `.ci/run` in the same way on a clean clone of commit c259256 (the notes of these runs added to 0d18fb0): exit 0 after 870 s wall (14.5 minutes), 6015 s user and 44 s system, so 101.0 CPU-minutes, SIGNOFF PASS for dryref (43 of 43 items in 768 s, the three faults caught in 15 s) and the three drawn blocks, values.csv equal line for line to that of 0d18fb0, and the clone's tree clean afterwards. The README's main job, `make cal`, on a fresh clone of commit c259256 with an empty HOME and a copy of shared/ beside it: exit 0 after 187 s, every cal row met at tt (vref 1.22059 V, code 16, settled 103.36 us, 35.64 uA).
+
+All three runs are within 30 minutes on eight cores and 150 CPU-minutes, with 42 to 49 CPU-minutes to spare on this day. The same work has taken 108 to 186 CPU-minutes on this machine; held to two cores on a slow day (the run of commit c808c3d below), 151 CPU-minutes took 76.8 minutes of wall time, so the slowest run measured, 186 CPU-minutes, would take about 95 of CI's 120 minutes on two cores, if wall time on two cores follows CPU time as it did there. What is left, and why, is as after attempt 6 (below): calmodel, startup and tc are two thirds of the total and near their floors in this form.
 
 ## Check run of commit 10a4f83
 
