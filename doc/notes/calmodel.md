@@ -45,7 +45,7 @@ The end code 31 is read only where the calibration code is 26 or more. The windo
 
 When the model's code equals the transistors' code, cal_error_mv is the model's vref at the same code as cal_dc_error_mv and differs from it only by the model's error there. The two figures part where the codes part, which the row cal_model_codes holds to one code.
 
-tests/calmodel_test.tcl runs the model half on figures printed by the bench's control block on tests/cases/calmodel_known.cir (tests/cases/calmodel_figures_*.txt): the code and error of both cases (19 and 1.0 mV, 8 and 9.8 mV) within 0.03 mV, the fitted step, weight, trip code and offsets, the trip code bracketed, from the nearest reading, beyond both ends and with the readings in another order, and refusals of a falling or saturated first stage, a repeated code, a missing, garbled or repeated figure, a vref that rises with the input, no reading at code 16, a single closed-loop code and a missing file.
+tests/calmodel_test.tcl runs the model half on figures printed by the bench's control block on tests/cases/calmodel_known.cir (tests/cases/calmodel_figures_*.txt): the code and error of both cases (19 and 1.0 mV, 8 and 9.8 mV) within 0.03 mV, the fitted step, weight, trip code and offsets, the trip code bracketed, from the nearest reading, beyond both ends and with the readings in another order, the same code from two fixed readings (the end code not read), and refusals of a single fixed reading, a fixed reading without its code, a falling or saturated first stage, a repeated code, a missing, garbled or repeated figure, a vref that rises with the input, no reading at code 16, a single closed-loop code and a missing file.
 
 ### Step limit and charge tolerance
 
