@@ -35,3 +35,7 @@ With the tail halved and the common-gate branches at 4 uA, the start-up bench (1
 A copy of the bench that saved the bias and amplifier nodes showed the cause. ready rose at 605 us with avdd at 1.79 V, and the five decisions fell between 645 and 690 us with avdd near 2.0 V. The bias loop idled there at a few nA (nbias 0.54 V against 0.92 V when running, vcas 1.15 V against 2.23 V), the amplifier's output sat at avdd and every decision kept its bit. The loop ran only from about 880 us. The kick had stopped because on a slow ramp the start-up's capacitor lifts dead by less than the unit sink draws from the idling loop, and both checks of ready passed the idling loop. Attempt 2 was taken out again. Nothing in the logic changed.
 
 With attempt 3 the start-up bench at slow_cold ends at code 16 and 1.2276 V (`signoff sim signoff/dryref.toml startup --corner slow_cold`).
+
+## Reset release
+
+dryref_cal resets asynchronously (`always_ff @(posedge clk or negedge rst_n)`), and nothing in the IP synchronises the release of rst_n to clk. The cal and startup benches release rst_n at 20 us, which is also a rising clock edge, so which edge the logic leaves reset on depends on the two edges' speeds: with the clock's edges at 1 ns instead of 10 ns, cal's settling time moved by one clock period (doc/notes/ci.md, attempt 7). Nothing was changed for it: the rst_n release is the user's, and in startup the logic waits for ready hundreds of microseconds later. No bench releases rst_n away from a clock edge yet, and no timing check of the release (recovery and removal) has been run.
