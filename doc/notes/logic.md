@@ -38,4 +38,4 @@ With attempt 3 the start-up bench at slow_cold ends at code 16 and 1.2276 V (`si
 
 ## Reset release
 
-dryref_cal resets asynchronously (`always_ff @(posedge clk or negedge rst_n)`), and nothing in the IP synchronises the release of rst_n to clk. The cal and startup benches release rst_n at 20 us, which is also a rising clock edge, so which edge the logic leaves reset on depends on the two edges' speeds: with the clock's edges at 1 ns instead of 10 ns, cal's settling time moved by one clock period (doc/notes/ci.md, attempt 7). Nothing was changed for it: the rst_n release is the user's, and in startup the logic waits for ready hundreds of microseconds later. No bench releases rst_n away from a clock edge yet, and no timing check of the release (recovery and removal) has been run.
+dryref_cal resets asynchronously (`always_ff @(posedge clk or negedge rst_n)`), and nothing in the IP synchronises the release of rst_n to clk. The cal and startup benches release rst_n at 20 us, which is also a rising clock edge, so which edge the logic leaves reset on depends on the two edges' speeds: with the clock's edges at 1 ns instead of 10 ns, cal's settling time moved by one clock period (doc/notes/ci.md, attempt 7). Nothing was changed for it: the rst_n release is the user's, and in startup the logic waits for ready hundreds of microseconds later. No bench releases rst_n away from a clock edge yet, and whether the flow bench's timing covers the release (recovery and removal) was not read.
