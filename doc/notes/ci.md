@@ -36,7 +36,7 @@ ngspice's `meas` keeps seven significant digits (1.227551e+00), so a difference 
 
 `.ci/run` on a clean clone of commit 0d18fb0 (attempt 7) with an empty HOME and a copy of shared/ beside it, with no other job on the machine, timed as `command time -f "%e %U %S" bash .ci/run`: exit 0 after 943 s wall (15.7 minutes), 6427 s user and 49 s system, so 107.9 CPU-minutes. SIGNOFF PASS for dryref (43 of 43 items in 825 s; the three faults caught in 15 s) and for dryref_qpair, dryref_rptat and dryref_inpair; the lock check compared equal. The project tests passed (logic 1795 checks and 41 cases, calmodel 40, modeltc 53, flow 30, measure 161, retry 45, rule measure 53).
 
-Right after it, the same `.ci/run` on a clean clone of commit 4719113, whose benches are those of attempt 6 (10a4f83), in the same way: exit 0 after 934 s wall (15.6 minutes), 6446 s user and 47 s system, so 108.2 CPU-minutes, SIGNOFF PASS for dryref (43 of 43) and the three drawn blocks. The two runs' values.csv are equal line for line, and equal the figures of the check run of commit 10a4f83 that README and the datasheet give. The machine ran faster on this day than on any day before: tc, trim, loadstep, bias_kick, lsup and latch, which attempts 6 and 7 left as they were, ran 9 to 26% faster in the run of 4719113 than in the check run of commit 8f8e88b.
+Right after it, the same `.ci/run` on a clean clone of commit 4719113, whose benches are those of attempt 6 (10a4f83), in the same way: exit 0 after 934 s wall (15.6 minutes), 6446 s user and 47 s system, so 108.2 CPU-minutes, SIGNOFF PASS for dryref (43 of 43) and the three drawn blocks. The two runs' values.csv are equal line for line, and equal the figures of the check run of commit 10a4f83 that README and the datasheet give. The machine ran faster on this day than in any check run recorded here: tc, trim, loadstep, bias_kick, lsup and latch, which attempts 6 and 7 left as they were, ran 9 to 26% faster in the run of 4719113 than in the check run of commit 8f8e88b.
 
 Run time of each bench in the two runs, from the files in its run folders:
 
