@@ -1,5 +1,5 @@
 inpair differential transconductance at a 4 uA tail
-xinpair g1 g2 d1 d2 tail 0 dryref_inpair
+xinpair g1 g2 d1 d2 tail tail 0 dryref_inpair
 itail tail 0 4u
 vd1 d1 0 2.3
 vd2 d2 0 2.3

@@ -28,9 +28,9 @@ xcload vref 0 cap_cmim w=57.7u l=57.7u
 .nodeset v(vref)=1.22
 
 .control
-* the operating point is taken at a gmin of 1e-14, from the nodesets of a transient from rest
+* the operating point is taken at a gmin of 1e-15, from the nodesets of a transient from rest
 * where it fails from ngspice's own start (benches/retry.tcl -seed, as in the loop bench)
-option gmin = 1e-14
+option gmin = 1e-15
 * a failed operating point leaves no vector vref, and the test on its length is then false
 let op_good = 0
 op

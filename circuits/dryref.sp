@@ -9,8 +9,8 @@ xbody avdd dvdd vss vref vref clk cal trim4 trim3 trim2 trim1 trim0 cmp ready dr
 xqpair c1 c2 vbg e1 e2 vss dryref_qpair
 xrptat e2 e1 vss dryref_rptat
 xload avdd c1 c2 vcas inp inn vref vbg nbias calh call vss dryref_load
-xinpair g1 g2 d1 d2 tail vss dryref_inpair
-xamp avdd inp inn g1 g2 d1 d2 tail nbias calh call out vdrive vss dryref_amp
+xinpair g1 g2 d1 d2 s1 s2 vss dryref_inpair
+xamp avdd inp inn g1 g2 d1 d2 s1 s2 nbias calh call out vdrive vss dryref_amp
 xdac avdd pbias t4h t3h t2h t1h t0h t4l t3l t2l t1l t0l d1 d2 dryref_dac
 xbias avdd kick nbias pbias vcas readya vss dryref_bias
 xstartup avdd nbias vref d2 calh call kick vss dryref_startup

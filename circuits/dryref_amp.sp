@@ -1,5 +1,5 @@
 * dryref_amp
-.subckt dryref_amp avdd inp inn g1 g2 d1 d2 tail nbias calh call out vref vss
+.subckt dryref_amp avdd inp inn g1 g2 d1 d2 s1 s2 nbias calh call out vref vss
 
 * input select, transmission gates; the always-on gate at g2 balances g1's
 xsn1 inn call g1 vss sg13_hv_nmos w=1u l=0.45u $ carries no dc, gate load only
@@ -9,15 +9,20 @@ xsp2 inp call g1 avdd sg13_hv_pmos w=1u l=0.4u $ carries no dc, gate load only
 xsn3 inp avdd g2 vss sg13_hv_nmos w=1u l=0.45u $ same as xsn2, always on
 xsp3 inp vss g2 avdd sg13_hv_pmos w=1u l=0.4u $ same as xsp2, always on
 
-* tail, two nbias units, ptat
-xmtail tail nbias vss vss sg13_hv_nmos w=2u l=4u ng=2 $ two nbias units, 2 ua; a low gm1 keeps the loop well inside gm of the common gate
+* tail, four nbias units, ptat
+xmtail tail nbias vss vss sg13_hv_nmos w=4u l=4u ng=4 $ four nbias units, 4 ua, 2 ua a side
+
+* source degeneration, so the pair stays linear over the trim span; its share of the trim step
+* is the unit current times rppd, which follows the bias over the corners
+xrs1 s1 tail vss rppd w=2u l=135u $ 17.5 kohm, 1/gm of an input device at 2 ua
+xrs2 s2 tail vss rppd w=2u l=135u $ matches xrs1
 
 * mirror load, current density of m6 so that d2 sits at d1 in balance
-xm3 d1 d1 avdd avdd sg13_hv_pmos w=25u l=1u ng=5 $ density of xm6, d2 sits at d1
-xm4 d2 d1 avdd avdd sg13_hv_pmos w=25u l=1u ng=5 $ matches xm3
+xm3 d1 d1 avdd avdd sg13_hv_pmos w=30u l=1u ng=6 $ six units for pair and replica, density of xm6
+xm4 d2 d1 avdd avdd sg13_hv_pmos w=30u l=1u ng=6 $ matches xm3
 
-* common-gate return of cc, 4 uA, four times the current of one input device, so that the
-* loop gain is 12 dB under unity where the phase reaches -180 degrees
+* common-gate return of cc, 4 uA, so that its gm stands well above the degenerated gm1 and the
+* loop gain is 18 dB under unity where the phase reaches -180 degrees
 * the d1 branch is a replica without cc, so the mirror stays balanced at every temperature and code
 xmcg2 d2 cgg cgs vss sg13_hv_nmos w=20u l=1u ng=2 $ 4 ua, wide for weak inversion
 xmcgs2 cgs nbias vss vss sg13_hv_nmos w=4u l=4u ng=4 $ four nbias units, 4 ua

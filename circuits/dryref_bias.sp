@@ -41,13 +41,13 @@ xr2e r2d vss vss rppd w=0.5u l=310u $ trims r2 to 1.2 mohm
 xc3 coll vss cap_cmim w=5u l=5u                           $ damps the follower loop
 
 * ptat share of pbias
-xmn2 pbias nbias vss vss sg13_hv_nmos w=1u l=10.5u        $ length trimmed for flat pbias at tt
+xmn2 pbias nbias vss vss sg13_hv_nmos w=1u l=9.6u         $ length set so that the trim step follows the pair over the corners
 
 * pbias diode, 38 units
-xmpb pbias pbias avdd avdd sg13_hv_pmos w=38u l=8u ng=38  $ 23 na per unit
+xmpb pbias pbias avdd avdd sg13_hv_pmos w=38u l=8u ng=38  $ 24 na per unit
 
 * bias level check
-xmq1 q pbias avdd avdd sg13_hv_pmos w=1u l=8u              $ flat threshold, 23 na
+xmq1 q pbias avdd avdd sg13_hv_pmos w=1u l=8u              $ flat threshold, 24 na
 xmq2 q kick avdd avdd sg13_hv_pmos w=0.4u l=80u            $ holds q high while kick pulls
 xmq3 q nbias vss vss sg13_hv_nmos w=0.5u l=36u            $ trips near 50 % of final at tt
 

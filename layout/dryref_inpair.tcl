@@ -15,6 +15,9 @@ set pad_to_ring 0.37
 set dummy_gap 0.3
 set ring_gap 0.3
 
+# least space between metal3 buses
+set bus_space 0.3
+
 proc microns {value} {
     if {[regexp {^([-+0-9.eE]+)u$} $value -> number]} {
         return [expr {double($number)}]
@@ -85,14 +88,15 @@ proc centre {instance x y} {
 
 proc draw {} {
     global cell netlist output gate_to_contact gate_to_pad finger_edge ring_half pad_to_ring
-    global dummy_gap ring_gap
+    global dummy_gap ring_gap bus_space
 
-    # the pair and its dummies
+    # the pair, its separators and its dummies
     lassign [read_subckt $netlist $cell] ports elements
-    if {$ports ne {g1 g2 d1 d2 tail vss}} {
-        error "$cell has the ports $ports, not g1 g2 d1 d2 tail vss"
+    if {$ports ne {g1 g2 d1 d2 s1 s2 vss}} {
+        error "$cell has the ports $ports, not g1 g2 d1 d2 s1 s2 vss"
     }
     set pair {}
+    set separators {}
     set dummies {}
     foreach element $elements {
         lassign $element name drain gate source body model
@@ -101,51 +105,62 @@ proc draw {} {
         }
         if {[lsort -unique [list $drain $gate $source]] eq "vss"} {
             lappend dummies [sizes $element]
+        } elseif {$gate eq "vss"} {
+            if {[lsort [list $drain $source]] ne {s1 s2}} {
+                error "$name has its gate on vss but does not join s1 and s2"
+            }
+            lappend separators [sizes $element]
         } else {
             dict set pair $drain [list $gate $source [sizes $element]]
         }
     }
-    if {[lsort [dict keys $pair]] ne {d1 d2} || [llength $dummies] != 2} {
-        error "$cell is not a pair on d1 and d2 with two dummies"
+    if {[lsort [dict keys $pair]] ne {d1 d2} || [llength $dummies] != 2 || [llength $separators] != 4} {
+        error "$cell is not a pair on d1 and d2 with four separators and two dummies"
     }
-    lassign [dict get $pair d1] g1 tail size
-    lassign [dict get $pair d2] g2 tail2 size2
-    if {$size ne $size2 || $tail ne "tail" || $tail2 ne "tail" || $g1 ne "g1" || $g2 ne "g2"} {
-        error "xm1 and xm2 are not a matched pair from g1 and g2 to tail"
+    lassign [dict get $pair d1] g1 s1 size
+    lassign [dict get $pair d2] g2 s2 size2
+    if {$size ne $size2 || $g1 ne "g1" || $g2 ne "g2" || $s1 ne "s1" || $s2 ne "s2"} {
+        error "xm1 and xm2 are not a matched pair from g1 to s1 and from g2 to s2"
     }
     set fingers [dict get $size ng]
     set length [dict get $size l]
     set finger_w [expr {[dict get $size w] / $fingers}]
-    if {$fingers % 2} {
-        error "an odd finger count ($fingers) has no ABBA order with shared drains"
+    if {$fingers % 8} {
+        error "$fingers fingers a device leave a group of the order with a drain at its end"
     }
-    foreach dummy $dummies {
-        if {[dict get $dummy w] != $finger_w || [dict get $dummy l] != $length || [dict get $dummy ng] != 1} {
-            error "a dummy is not one finger of the pair"
+    foreach device [concat $separators $dummies] {
+        if {[dict get $device w] != $finger_w || [dict get $device l] != $length || [dict get $device ng] != 1} {
+            error "a separator or dummy is not one finger of the pair"
         }
     }
 
-    # finger order: ABBA repeated, so drains of one side share a strip
+    # finger order: groups of ng/4, ng/2, ng/2, ng/2 and ng/4 fingers, A and B
+    # in turn with a separator between groups, each group from a source strip
+    # to a source strip
+    set quarter [expr {$fingers / 4}]
+    set groups [list d1 $quarter d2 [expr {2 * $quarter}] d1 [expr {2 * $quarter}] \
+        d2 [expr {2 * $quarter}] d1 $quarter]
+    set source_of [dict create d1 s1 d2 s2]
     set order {}
-    for {set group 0} {$group < $fingers / 2} {incr group} {
-        lappend order d1 d2 d2 d1
+    set strips {}
+    foreach {drain count} $groups {
+        if {[llength $order]} {
+            lappend order separator
+        }
+        lappend strips [dict get $source_of $drain]
+        for {set finger 1} {$finger <= $count} {incr finger} {
+            lappend order $drain
+            lappend strips [expr {$finger % 2 ? $drain : [dict get $source_of $drain]}]
+        }
     }
     set count [llength $order]
-    puts "order [string map {d1 A d2 B} [join $order {}]]"
-
-    # strip nets: even strips are drains, odd strips the shared tail
-    set strips {}
-    for {set strip 0} {$strip <= $count} {incr strip} {
-        if {$strip % 2} {
-            lappend strips tail
-        } else {
-            set sides [lsort -unique [lrange $order [expr {max($strip - 1, 0)}] [expr {min($strip, $count - 1)}]]]
-            if {[llength $sides] != 1} {
-                error "strip $strip lies between both devices"
-            }
-            lappend strips $sides
+    for {set finger 0} {$finger < $count} {incr finger} {
+        if {[lindex $order $finger] eq "separator"
+            && [lsort [lrange $strips $finger [expr {$finger + 1}]]] ne {s1 s2}} {
+            error "separator finger $finger does not lie between s1 and s2"
         }
     }
+    puts "order [string map {d1 A d2 B separator |} [join $order {}]]"
 
     set pitch [expr {$length + 2 * $gate_to_contact}]
     set half_core [expr {($count - 1) * $pitch / 2.0 + $length / 2.0 + $finger_edge}]
@@ -174,11 +189,20 @@ proc draw {} {
         error "the tie ring is narrower than the dummies need"
     }
 
-    # buses on metal3, mirrored about the row: g1 over the top gate contacts,
-    # g2 under the bottom ones, d1 above the tail and d2 below it
-    set bus_y [dict create g1 $pad_y d1 [expr {$finger_w / 4.0}] tail 0 \
-        d2 [expr {-$finger_w / 4.0}] g2 [expr {-$pad_y}]]
-    set bus_half [dict create g1 0.25 d1 0.5 tail 0.5 d2 0.5 g2 0.25]
+    # metal3 buses, mirrored about the row: g1 over the top gate contacts,
+    # g2 under the bottom ones, and the strip buses evenly spaced between them
+    set gate_half 0.25
+    set strip_half 0.5
+    set inner [expr {$pad_y - $gate_half}]
+    set gap [expr {(2 * $inner - 8 * $strip_half) / 5.0}]
+    if {$gap < $bus_space} {
+        error "fingers of $finger_w um leave [format %.2f $gap] um between the buses"
+    }
+    set d_y [expr {$inner - $gap - $strip_half}]
+    set s_y [expr {$gap / 2.0 + $strip_half}]
+    set bus_y [dict create g1 $pad_y d1 $d_y s1 $s_y s2 -$s_y d2 -$d_y g2 -$pad_y]
+    set bus_half [dict create g1 $gate_half d1 $strip_half s1 $strip_half \
+        s2 $strip_half d2 $strip_half g2 $gate_half]
     set x_first [expr {-$count * $pitch / 2.0}]
     set x_last [expr {$count * $pitch / 2.0}]
     dict for {net y} $bus_y {
@@ -193,12 +217,24 @@ proc draw {} {
         paint_box via2 [expr {$x - 0.1}] [expr {$y - 0.305}] [expr {$x + 0.1}] [expr {$y + 0.305}]
     }
 
-    # via2 from each gate contact's metal2 to its own bus, top for A and bottom for B
+    # gate contacts: via2 to g1 at the top for A and to g2 at the bottom for
+    # B, metal1 to the ring at both ends for a separator
     for {set finger 0} {$finger < $count} {incr finger} {
         set x [expr {$x_first + ($finger + 0.5) * $pitch}]
-        set net [expr {[lindex $order $finger] eq "d1" ? "g1" : "g2"}]
-        set y [dict get $bus_y $net]
-        paint_box via2 [expr {$x - 0.305}] [expr {$y - 0.1}] [expr {$x + 0.305}] [expr {$y + 0.1}]
+        switch [lindex $order $finger] {
+            d1 {
+                set y [dict get $bus_y g1]
+                paint_box via2 [expr {$x - 0.305}] [expr {$y - 0.1}] [expr {$x + 0.305}] [expr {$y + 0.1}]
+            }
+            d2 {
+                set y [dict get $bus_y g2]
+                paint_box via2 [expr {$x - 0.305}] [expr {$y - 0.1}] [expr {$x + 0.305}] [expr {$y + 0.1}]
+            }
+            separator {
+                paint_box m1 [expr {$x - 0.3}] [expr {-$ring_y}] [expr {$x + 0.3}] [expr {-$pad_y}]
+                paint_box m1 [expr {$x - 0.3}] $pad_y [expr {$x + 0.3}] $ring_y
+            }
+        }
     }
 
     # dummies: gate, source and drain under one metal1 plate tied to the ring

@@ -38,6 +38,32 @@ With 1 um trim units the largest step was 0.803 mV, at code 0 to 1, over the 0.8
 
 Attempt 2 figures come from `signoff sim signoff/dryref.toml trim --corner tt` (schematic, transient trim bench, after the level-shifter change below); the step at tt is 0.793 mV and the span 12.07 mV. Before the cascode the bias loop's current rose 1.62 times from -40 to 85 C against the 1.536 of a ptat current, because the eight-emitter side ran into avalanche; the pair's gm therefore did not track its tail, and the step input-referred to the pair rose at the cold end.
 
+## Trim step and span at every corner
+
+The trim rows (span at least 12 mV each side of the balance, largest step at most 0.8 mV) hold at tt, slow_cold and fast_hot. The circuit of commit c381e0c met them at tt only. `signoff sim signoff/dryref.toml trim --corner C` on that commit, drawn core extracted:
+
+| corner | largest step | span | step from code 15 to 16 |
+|---|---|---|---|
+| tt | 0.794 mV | 12.04 mV | 0.769 mV |
+| slow_cold | 0.829 mV (missed) | 12.38 mV | 0.786 mV |
+| fast_hot | 0.776 mV | 11.83 mV (missed) | 0.758 mV |
+
+The span each side is 15.5 steps, so a DAC whose steps are all equal reaches at most 15.5 x 0.8 = 12.4 mV, 3.3% over the span row. Two effects took more than that. The pair ran without degeneration in weak inversion, where its differential current follows tanh(Vid/2nUT), and at ±12 mV the end steps stood 5.5% above the centre step at slow_cold (3.2% at tt, 2.3% at fast_hot). At slow_cold alone no unit current met both rows. The centre step, 2·Iu/gm1, also moved with the corner (1.022 and 0.986 of its tt value at slow_cold and fast_hot), because the pbias unit against the nbias unit and the pair's slope factor n do not follow each other over process.
+
+Each input device now returns to the tail through 17.5 kOhm of rppd (xrs1, xrs2), about 1/gm of the device, and the tail carries 4 uA, so that gm1 stays near its former value. The input-referred step is then 2·Iu·(1/gm + n·Rs). The degenerated pair is linear over the span (the end steps lie within 0.7% of the centre step at every corner). The share n·Iu·Rs follows the corners within 0.2%, because Iu is a voltage over rppd and Rs is rppd. The remaining 1/gm share was balanced by a larger PTAT share in pbias (xmn2 9.6 um long instead of 10.5 um). It raises the step's rise from -40 to 85 C at tt by 1.7% and moves the unit current against the pair's slope factor over the corners. The units were then set by length.
+
+| attempt | change | centre step over tt's, slow_cold and fast_hot | widest window for the unit current | outcome |
+|---|---|---|---|---|
+| 1 | degeneration of 17.5 kOhm, tail 4 uA, mirror six units, units unchanged | 1.0107, 0.9941 | 0.96% | steps of 0.90 to 0.94 mV with the units unchanged; loop 105.4 degrees, 18.0 dB, 0.65 MHz and PSRR 49.9, 48.6 and 50.5 dB at tt, slow_cold and fast_hot |
+| 2 | degeneration of 26 kOhm | 1.0087, 0.9949 | 1.30% | a fifth less gm1 for little more room; not kept |
+| 3 | attempt 1 with xmn2 9.6 um long | 1.0010, 1.0025 | 2.5% | kept; 9.0 um gave 0.994 and 1.0086 |
+| 4 | units 0.89 um wide, for a centred step | 1.0176, 0.9919 (largest step) | | slow_cold step 0.822 mV, missed: the narrow units' current moved with the corner against the pbias diode (10.585, 9.658 and 11.729 nA) |
+| 5 | units 1.066 um wide and 19.1 um long (kept) | | | every row met (table below) |
+
+The window is the range of unit currents, relative to the one used, in which both rows hold at the three corners. Attempts 1 to 3 ran with the pair as a schematic of six 10 um fingers a device, attempts 4 and 5 with the redrawn pair extracted, all as `signoff sim signoff/dryref.toml trim --corner tt,slow_cold,fast_hot` on the working tree before the change was committed. At -40 and 85 C at tt attempt 5 gave 0.770 and 0.802 mV (own row 0.824 mV).
+
+With the change, psrr's operating point failed from ngspice's own start at tt and fast_hot with gmin 1e-14, and in the seeded run that follows the operating point at tt took 6.4 minutes, and the one that the ac analysis repeats had not ended when the run was stopped several minutes later. Operating points alone of the psrr deck converged at gmin 1e-13 and 1e-15 at the three corners, and at three of the four crossings each (1e-15 failed at slow_cold_high, 1e-13 at fast_hot_low); psrr now runs at 1e-15 and keeps the seed behind it. The dac bench stalled once at slow_cold ('timestep too small' at 6.3 us in a level shifter) with 16 um units and the larger PTAT share; with 19.1 um units it runs through at the three corners.
+
 ## Trim bench: a failed operating point read as a step
 
 The first trim bench ran 32 separate operating points, one per code. At -40 C the one at code 8 did not converge (gmin stepping, source stepping and the transient op all failed), ngspice kept the vectors of code 7, and the bench printed a step of 14.96 mV as if it were a figure. The bench now walks the codes in one transient, reads each trip point 0.1 us before its code ends and again 3 us earlier, and stops with an error when a reading is missing (a run cut short) or has not settled to 5 uV. tests/measure.tcl holds a known-answer case for each of these.
