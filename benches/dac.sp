@@ -1,5 +1,5 @@
 dryref_dac on its bias and level shifters, d1 and d2 held
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl4=200
 
 * bias and its start-up, core kick held off as in benches/bias.sp
 xbias avdd kick nbias pbias vcas ready 0 dryref_bias
@@ -12,17 +12,17 @@ vx x 0 pwl(0 0 10u {vdd})
 rref vref 0 350k
 
 * gate loads of the amplifier and load blocks, and the top's wire loads
-xgn 0 nbias 0 0 sg13_hv_nmos w=24u l=4u ng=24
+xgn 0 nbias 0 0 sg13_hv_nmos w=25u l=4u ng=25
 xgc 0 vcas 0 0 sg13_hv_nmos w=22u l=1u ng=11
 xw_nbias nbias 0 cparasitic c=50f
 xw_pbias pbias 0 cparasitic c=50f
 xw_vcas vcas 0 cparasitic c=20f
 
-* d1 and d2 are held at the level of a replica of the mirror diode xm3 on its five nbias units,
+* d1 and d2 are held at the level of a replica of the mirror diode xm3 on its six nbias units,
 * which follows d1 of the closed loop within 7 mV at every corner; each 0 V source reads the
 * current that its node receives
-xmirror mirror mirror avdd avdd sg13_hv_pmos w=25u l=1u ng=5
-xsink mirror nbias 0 0 sg13_hv_nmos w=5u l=4u ng=5
+xmirror mirror mirror avdd avdd sg13_hv_pmos w=30u l=1u ng=6
+xsink mirror nbias 0 0 sg13_hv_nmos w=6u l=4u ng=6
 ehold hold 0 mirror 0 1
 vd1 d1 hold 0
 vd2 d2 hold 0
@@ -52,7 +52,9 @@ xdac avdd pbias t4h t3h t2h t1h t0h t4l t3l t2l t1l t0l d1 d2 dryref_dac
 
 .control
 save vd1#branch vd2#branch
-tran 0.1u 56u
+* the bias block's npn13g2 stalled ngspice at 6.3 us of the ramp at slow_cold, at random with
+* small changes of the circuit; 50 ns steps and itl4=200 carried every run through
+tran 0.1u 56u 0 50n
 let diff = i(vd2) - i(vd1)
 
 * each reading overwrites a sentinel, which a reading that fails leaves in place
