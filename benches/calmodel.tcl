@@ -62,7 +62,7 @@ proc slope {xs ys} {
 # calibration-state transfer without mismatch at tt (doc/notes/calmodel.md). readings outside
 # the window are compressed by the first stage's swing and serve only to bracket the trip
 set trip_x_v 0.0776
-set design_gain_v 0.0660
+set design_gain_v 0.0643
 set window_low_v -0.8
 set window_high_v 0.3
 

@@ -4,7 +4,7 @@ calmodel measurement, known codes
 * {trip}, and d2 - d1 rises {gain} a code through 77.6 mV at {trip}; in the closed loop vref is
 * {vref16} at code 16 and falls 0.8 mV a code, and the amplifier input rises 0.5 mV a code
 * through zero at {null}, reached through a lag of {tau}
-.param trip=19.5 null=11.5 tau=0.1u gain=0.0660 vref16=1.2234
+.param trip=19.5 null=11.5 tau=0.1u gain=0.0643 vref16=1.2234
 vavdd avdd 0 3.3
 vdvdd dvdd 0 1.2
 vcal cal 0 1.2

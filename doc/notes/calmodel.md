@@ -39,9 +39,9 @@ signoff runs the bench as `tclsh benches/calmodel.tcl`. It runs the deck through
 | untrimmed vref | vref at code 16; benches/calmodel_tb.sv sets Q2's effective unit count by bisection so that the model gives it at the closed-loop input of code 16 |
 | weight | least-squares slope of vref against v(inp) - v(inn); the testbench scales RL1 and RL2 together until the model's weight equals it |
 
-The trip code is continuous and comes from the first stage alone. The second stage trips where d2 - d1 reaches 77.6 mV, and below the trip d2 - d1 rises 66.0 mV a code. Both are design values of the part without mismatch at tt, from `make cal-transfer` (benches/cal_transfer.sp: calibrating, codes 8 to 24 at 8 us a code, d2 - d1 read where out falls through avdd/2, and the slope over the codes up to 0.3 V below that level). On commit 05cdec8 it printed trip_x_v = 0.07757 V and gain_v = 0.06603 V; its measurement is tested in tests/measure.tcl on tests/cases/cal_transfer_known.cir. Readings between -0.8 and +0.3 V are taken as linear; outside that window the first stage's swing compresses them. The trip code is interpolated between the two readings that bracket 77.6 mV when both lie in the window, and otherwise found from the reading in the window nearest 77.6 mV with the design slope. The model's own successive approximation then finds its code from this offset, with no use of the transistors' decisions. The other parameters are the nominal design values of model/design.tcl, not block runs. The testbench runs the calibration through rtl/dryref_cal.sv at 100 kHz and prints model_code and cal_error_mv (vref minus 1.220 V at the model's code). calmodel.tcl adds step_mv, weight, trip_code, offset_cal_mv, model_units, model_load_scale, model_weight, model_code_difference (the model's code minus cal_code) and cal_model_difference_mv (cal_error_mv minus cal_dc_error_mv).
+The trip code is continuous and comes from the first stage alone. The second stage trips where d2 - d1 reaches 77.6 mV, and below the trip d2 - d1 rises 64.3 mV a code. Both are design values of the part without mismatch at tt, from `make cal-transfer` (benches/cal_transfer.sp: calibrating, codes 8 to 24 at 8 us a code, d2 - d1 read where out falls through avdd/2, and the slope over the codes up to 0.3 V below that level). On commit a907473 it printed trip_x_v = 0.077585 V and gain_v = 0.064282 V; its measurement is tested in tests/measure.tcl on tests/cases/cal_transfer_known.cir. Readings between -0.8 and +0.3 V are taken as linear; outside that window the first stage's swing compresses them. The trip code is interpolated between the two readings that bracket 77.6 mV when both lie in the window, and otherwise found from the reading in the window nearest 77.6 mV with the design slope. The model's own successive approximation then finds its code from this offset, with no use of the transistors' decisions. The other parameters are the nominal design values of model/design.tcl, not block runs. The testbench runs the calibration through rtl/dryref_cal.sv at 100 kHz and prints model_code and cal_error_mv (vref minus 1.220 V at the model's code). calmodel.tcl adds step_mv, weight, trip_code, offset_cal_mv, model_units, model_load_scale, model_weight, model_code_difference (the model's code minus cal_code) and cal_model_difference_mv (cal_error_mv minus cal_dc_error_mv).
 
-The end code 31 is read only where the calibration code is 26 or more. The window's top, 0.3 V, lies 3.4 codes above the trip at the design slope, and below code 26 code 31 lies more than five codes above the trip, so its reading lies past the window and the model does not use it; the fifth trial's code then stays on the pins for that period, which saves one code change, about 200 of a sample's 2,100 time points. The window's foot, -0.8 V, lies 13 codes below the trip, so code 0 can be in the window for any code of the lower half, and is read in every such sample. On samples 1 to 8 of CI's draw (`signoff sim signoff/dryref.toml calmodel --corner tt --samples 8`, before and after), the four samples of the upper half had read code 31 at 0.576 to 0.595 V, far past the window; after the change every code, trip code and error printed was the same, the other figures moved at most in their last printed digit (the closed-loop input by 1 nV, walk_settle_mv by 6 nV), and those four samples ran 69 to 72 s against 75 to 89 s.
+The end code 31 is read only where the calibration code is 26 or more. The window's top, 0.3 V, lies 3.5 codes above the trip at the design slope, and below code 26 code 31 lies more than five codes above the trip, so its reading lies past the window and the model does not use it; the fifth trial's code then stays on the pins for that period, which saves one code change, about 200 of a sample's 2,100 time points. The window's foot, -0.8 V, lies 14 codes below the trip, so code 0 can be in the window for any code of the lower half, and is read in every such sample. On samples 1 to 8 of CI's draw (`signoff sim signoff/dryref.toml calmodel --corner tt --samples 8`, before and after), the four samples of the upper half had read code 31 at 0.576 to 0.595 V, far past the window; after the change every code, trip code and error printed was the same, the other figures moved at most in their last printed digit (the closed-loop input by 1 nV, walk_settle_mv by 6 nV), and those four samples ran 69 to 72 s against 75 to 89 s.
 
 When the model's code equals the transistors' code, cal_error_mv is the model's vref at the same code as cal_dc_error_mv and differs from it only by the model's error there. The two figures part where the codes part, which the row cal_model_codes holds to one code.
 
@@ -63,7 +63,7 @@ The kit's npn13G2 can stall ngspice ('timestep too small') in the bias block's x
 
 ## Tests
 
-tests/measure.tcl runs the bench's control block against tests/cases/calmodel_known.cir, in which behavioural sources decode the trim pins that the control block sets. Calibrating, out is high below a set trip and d2 - d1 rises 66.0 mV a code through 77.6 mV at the trip; in the closed loop vref is 1.2234 V at code 16 and falls 0.8 mV a code, and the input rises 0.5 mV a code through zero at a set null, reached through an RC lag.
+tests/measure.tcl runs the bench's control block against tests/cases/calmodel_known.cir, in which behavioural sources decode the trim pins that the control block sets. Calibrating, out is high below a set trip and d2 - d1 rises 64.3 mV a code through 77.6 mV at the trip; in the closed loop vref is 1.2234 V at code 16 and falls 0.8 mV a code, and the input rises 0.5 mV a code through zero at a set null, reached through an RC lag.
 
 | case | expected |
 |---|---|
