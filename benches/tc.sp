@@ -40,10 +40,12 @@ vmark mark 0 pwl(0 0 40u 0 40.01u 0 50u 0 50.01u 0 60u 0 60.01u 0 70u 0 70.01u 0
 rmark mark 0 1k
 xdut avdd dvdd 0 vref clk cal trim4 trim3 trim2 trim1 trim0 cmp ready dryref
 xcload vref 0 cap_cmim w=57.7u l=57.7u
-* the closed loop's sweep starts from vref at 1.22 V; without it, its first point spent minutes in
-* gmin stepping at fast_hot and at slow_cold with avdd at 3.6 V. the transient from rest (uic)
-* does not use it
-.nodeset v(vref)=1.22
+* the closed loop's sweep starts from the loop's own levels: without nodesets its first point
+* spent minutes in gmin stepping at fast_hot and at slow_cold with avdd at 3.6 V, and with vref
+* alone at slow_cold, where the sweep follows the calibrating transient
+.nodeset v(vref)=1.22 v(xdut.xbody.vbg)=1.03 v(xdut.xbody.c1)=1.26 v(xdut.xbody.c2)=1.26
++ v(xdut.xbody.e1)=0.45 v(xdut.xbody.e2)=0.51 v(xdut.xbody.inp)={vdd-0.95}
++ v(xdut.xbody.inn)={vdd-0.95} v(xdut.xbody.out)=1.22
 
 .control
 * every npn13g2: the core arrays (dummies sit at 0 V), the bias block's xq1 diode, xq2a to xq2h and xq3

@@ -181,4 +181,8 @@ Cases from the review of the specification as built
      - medium
      - ``make cal`` and ``make cal-mismatch`` depend on the layout target.
      - ``make cal`` on a fresh clone with an empty HOME (doc/notes/ci.md).
-
+   * - L30
+     - Trim rows met at tt only: largest step 0.829 mV at slow_cold, span 11.83 mV at fast_hot.
+     - low
+     - Degenerated input pair, 4 uA tail, larger PTAT share of pbias, 19.1 um units (doc/notes/core.md).
+     - trim_span and trim_step at every corner.

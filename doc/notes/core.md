@@ -62,7 +62,7 @@ Each input device now returns to the tail through 17.5 kOhm of rppd (xrs1, xrs2)
 
 The window is the range of unit currents, relative to the one used, in which both rows hold at the three corners. Attempts 1 to 3 ran with the pair as a schematic of six 10 um fingers a device, attempts 4 and 5 with the redrawn pair extracted, all as `signoff sim signoff/dryref.toml trim --corner tt,slow_cold,fast_hot` on the working tree before the change was committed. At -40 and 85 C at tt attempt 5 gave 0.770 and 0.802 mV (own row 0.824 mV).
 
-With the change, psrr's operating point failed from ngspice's own start at tt and fast_hot with gmin 1e-14, and in the seeded run that follows the operating point at tt took 6.4 minutes, and the one that the ac analysis repeats had not ended when the run was stopped several minutes later. Operating points alone of the psrr deck converged at gmin 1e-13 and 1e-15 at the three corners, and at three of the four crossings each (1e-15 failed at slow_cold_high, 1e-13 at fast_hot_low); psrr now runs at 1e-15 and keeps the seed behind it. The tc bench's closed-loop sweep, which had no nodeset, took 577 s at slow_cold with avdd at 3.6 V and 180 s at fast_hot in the check run of commit 05cdec8 (73 and 74 s on commit c381e0c the same day), most of it in dynamic gmin stepping at its first point. With vref set to 1.22 V as a nodeset, as in loop and psrr, the sweep alone took 34 s at fast_hot against 133 s, 104 s at slow_cold with 3.6 V against more than 400 s, and 72 s at slow_cold against 36 s, with tc_ppm equal within 0.002 ppm/C. The dac bench stalled once at slow_cold ('timestep too small' at 6.3 us in a level shifter) with 16 um units and the larger PTAT share; with 19.1 um units it runs through at the three corners.
+With the change, psrr's operating point failed from ngspice's own start at tt and fast_hot with gmin 1e-14, and in the seeded run that follows the operating point at tt took 6.4 minutes, and the one that the ac analysis repeats had not ended when the run was stopped several minutes later. Operating points alone of the psrr deck converged at gmin 1e-13 and 1e-15 at the three corners, and at three of the four crossings each (1e-15 failed at slow_cold_high, 1e-13 at fast_hot_low); psrr now runs at 1e-15 and keeps the seed behind it. The tc bench's closed-loop sweep, which had no nodeset, spent minutes in dynamic gmin stepping at its first point at fast_hot and at slow_cold with avdd at 3.6 V, and with a nodeset on vref alone at slow_cold, where the sweep follows the calibrating transient. It now starts from nodesets on vref and eight nodes of the core and the amplifier at their levels at tt (inp and inn at avdd less 0.95 V), and the six runs took 93 to 172 s with tc_ppm equal within 0.001 ppm/C (doc/notes/ci.md). The dac bench stalled once at slow_cold ('timestep too small' at 6.3 us in a level shifter) with 16 um units and the larger PTAT share; with 19.1 um units it runs through at the three corners.
 
 ## Trim bench: a failed operating point read as a step
 
