@@ -104,8 +104,7 @@ Every transistor figure below comes from the whole circuit (every block as trans
 logic acting where the row says so) with the three drawn blocks (dryref_qpair, dryref_rptat,
 dryref_inpair) taken from their capacitance extraction and the other blocks as schematics with
 estimated wire loads, called "extracted core" here. Unless the run column says otherwise, a
-figure comes from the `signoff run signoff/dryref.toml` of the CI check of commit 0d18fb0; every
-figure shown equals that of the check of commit 10a4f83.
+figure comes from the `signoff run signoff/dryref.toml` of the CI check of commit 28ffffe.
 
 .. list-table::
    :header-rows: 1
@@ -118,9 +117,9 @@ figure shown equals that of the check of commit 10a4f83.
      - Run, source
    * - vref after calibration
      - 1.210 to 1.230 V (tt), 1.195 to 1.245 V
-     - 1.2206 V
-     - 1.2275 V
-     - 1.2098 V
+     - 1.2209 V
+     - 1.2278 V
+     - 1.2102 V
      - cal, extracted core
    * - calibrated code
      - 12 to 19
@@ -130,15 +129,15 @@ figure shown equals that of the check of commit 10a4f83.
      - cal, extracted core
    * - calibration done, vref within 1 mV, from the start of a 10 us ramp
      - 300 us
-     - 103.4 us
+     - 103.7 us
      - 103.5 us
-     - 102.8 us
+     - 103.2 us
      - cal, extracted core
    * - supply current from avdd, logic idle
      - 40 uA (tt)
-     - 35.6 uA
-     - 26.0 uA
-     - 46.2 uA
+     - 37.7 uA
+     - 27.5 uA
+     - 49.0 uA
      - cal, extracted core
    * - vref within 1 mV after a 1 ms avdd ramp
      - 200 us after the ramp
@@ -148,9 +147,9 @@ figure shown equals that of the check of commit 10a4f83.
      - startup, extracted core
    * - temperature coefficient, box, -40 to 85 C, code frozen at 27 C
      - 60 ppm/C (stretch 30)
-     - 34.8 ppm/C
-     - 12.2 ppm/C
-     - 48.4 ppm/C
+     - 34.0 ppm/C
+     - 11.7 ppm/C
+     - 48.1 ppm/C
      - tc, extracted core
    * - largest npn13G2 VCE, avdd at 3.6 V
      - 1.5 V
@@ -160,73 +159,79 @@ figure shown equals that of the check of commit 10a4f83.
      - tc, extracted core
    * - PSRR at 10 kHz
      - 45 dB
-     - 49.0 dB
-     - 47.8 dB
-     - 49.8 dB
+     - 48.6 dB
+     - 47.4 dB
+     - 49.3 dB
      - psrr, extracted core
    * - phase margin, worst 0 dB crossing
      - 50 degrees
-     - 100.3 degrees
-     - 102.8 degrees
-     - 97.8 degrees
+     - 105.0 degrees
+     - 106.5 degrees
+     - 103.0 degrees
      - loop, extracted core
    * - gain margin
      - 10 dB
-     - 16.6 dB
-     - 16.4 dB
-     - 16.6 dB
+     - 17.9 dB
+     - 17.7 dB
+     - 17.9 dB
      - loop, extracted core
    * - unity-gain frequency
      -
+     - 0.66 MHz
+     - 0.53 MHz
      - 0.83 MHz
-     - 0.65 MHz
-     - 1.03 MHz
      - loop, extracted core
    * - 2 uA load step: peak, settling to 0.1 mV
      -
-     - 3.13 mV, 0.48 us
-     - 3.30 mV, 0.56 us
-     - 2.94 mV, 0.44 us
+     - 3.16 mV, 0.52 us
+     - 3.33 mV, 0.60 us
+     - 2.98 mV, 0.50 us
      - loadstep, extracted core
    * - trim span each side, input-referred
-     - 12 mV (tt)
-     - 12.04 mV
-     - 12.38 mV
-     - 11.83 mV
-     - trim, extracted core; slow_cold and fast_hot from a `signoff sim` of trim on commit 1bef697
+     - 12 mV
+     - 12.15 mV
+     - 12.16 mV
+     - 12.19 mV
+     - trim, extracted core
    * - largest trim step, input-referred
-     - 0.8 mV (tt)
-     - 0.794 mV
-     - 0.829 mV
-     - 0.776 mV
-     - trim, extracted core; slow_cold and fast_hot from a `signoff sim` of trim on commit 1bef697
+     - 0.8 mV
+     - 0.787 mV
+     - 0.788 mV
+     - 0.788 mV
+     - trim, extracted core
+   * - trim span and largest step at -40 C and 85 C, typical process and supply
+     - 0.824 mV (step)
+     - 11.88 mV, 0.770 mV at -40 C; 12.39 mV, 0.802 mV at 85 C
+     -
+     -
+     - trim, extracted core
    * - vref error after calibration, 30 mismatch samples, mean and 3 sigma
      - ±10 mV
-     - 0.36 mV, -7.18 to 7.90 mV
+     - 0.69 mV, -7.71 to 9.10 mV
      -
      -
      - calmodel, the model's own search fed by each sample's extracted-core run
    * - vref error at the code calibrated on transistors at the logic's timing, 30 samples
      - ±10 mV
-     - 0.48 mV, -7.66 to 8.62 mV
+     - 0.68 mV, -7.63 to 9.00 mV
      -
      -
      - calmodel, extracted core
    * - model's calibrated code against the transistors', 30 samples
      - within one code
-     - equal in 28, one code apart in 2
+     - equal in 27, one code apart in 3
      -
      -
      - calmodel, model against extracted core
    * - amplifier offset while calibrating, input-referred, 30 samples
      -
-     - -1.63 mV mean, 3.99 mV sigma
+     - -1.43 mV mean, 4.08 mV sigma
      -
      -
      - calmodel, extracted core
    * - vref error before calibration (code 16), 30 samples
      - printed
-     - 3.47 mV, -42.4 to 49.4 mV
+     - 2.63 mV, -43.2 to 48.4 mV
      -
      -
      - calmodel, extracted core
@@ -238,10 +243,10 @@ figure shown equals that of the check of commit 10a4f83.
      - modeltc, model against extracted core
    * - output noise density at 1 kHz, and 10 Hz to 1 MHz
      -
-     - 1.46 uV/sqrt(Hz), 483 uV rms
+     - 1.78 uV/sqrt(Hz), 488 uV rms
      -
      -
-     - `signoff sim datasheet/dryref_datasheet.toml noise --corner tt` on commit 1b71031, extracted core, .noise estimate
+     - `signoff sim datasheet/dryref_datasheet.toml noise --corner tt` on commit 28ffffe, extracted core, .noise estimate
    * - logic bench failures, unknown outputs after reset
      - 0, 0
      - 0, 0
@@ -255,9 +260,9 @@ figure shown equals that of the check of commit 10a4f83.
      -
      - flow, stock OpenROAD flow
 
-The specification gives the trim span and step and the supply current at the typical corner
-only. At slow_cold the largest step is 0.829 mV and at fast_hot the span is 11.83 mV and the
-supply current 46.2 uA; these are stated here and are not held as limits.
+The specification gives the supply current at the typical corner only. At fast_hot it is
+49.0 uA, stated here and not held as a limit. The trim span at -40 C at the typical corner,
+11.88 mV, is not a corner of the specification and is not held as a limit either.
 
 Calibration sequence
 ====================
@@ -272,9 +277,9 @@ Calibration sequence
 4. After the fifth decision, cal falls and done rises. The loop closes on the code found.
 
 At tt the whole sequence, from the start of a 10 us avdd ramp to vref within 1 mV of its final
-value, takes 103.4 us (the specification allows 300 us). When cal falls, vref overshoots toward
-avdd for about 1 us before the loop pulls it back: 3.22 V at tt, 2.93 V at slow_cold and 3.48 V
-at fast_hot after a 10 us ramp, and 2.80 to 2.88 V after a 1 ms ramp. A load on vref must
+value, takes 103.7 us (the specification allows 300 us). When cal falls, vref overshoots toward
+avdd for about 1 us before the loop pulls it back: 3.24 V at tt, 2.94 V at slow_cold and 3.52 V
+at fast_hot after a 10 us ramp, and 2.81 to 2.91 V after a 1 ms ramp. A load on vref must
 tolerate this pulse. The amplifier's output, which is the comparator's output at a rail while
 calibrating, is joined to vref at that moment. If ready falls during a search, the
 search starts again from code 16 when it returns, and a reset restarts it.

@@ -17,38 +17,39 @@ DRYREF is a 1.22 V bandgap reference for an IHP SG13G2 sub-GHz transceiver. It r
 
 ## Results
 
-The core's three matched blocks are drawn (layout/, Magic Tcl) and every bench of the whole circuit simulates their capacitance extraction: dryref_qpair, dryref_rptat and dryref_inpair are extracted, and the other blocks are schematics with junction areas computed by the kit and estimated wire loads. signoff's table calls every row 'met on the schematic', because the other blocks are schematics; the deck of each run holds the three drawn blocks as extracted netlists with their wiring capacitance. The figures below come from the `signoff run signoff/dryref.toml` of a `.ci/run` check on a clean clone of commit 0d18fb0, which ended SIGNOFF PASS with all 43 items met and the three planted faults caught (doc/notes/ci.md); every figure shown equals that of the check run of commit 10a4f83. Against the check run of commit 1b71031, the figures shown moved only where the benches' step limits and charge tolerances changed: the settling times of cal (103.36, 103.45 and 102.84 us, from 103.34, 103.47 and 102.94 us; the table before showed 103.4 at slow_cold, a rounding slip) and the load step at slow_cold (0.053, 3.30 mV and 0.56 us, from 0.052, 3.31 mV and 0.55 us), which now runs at a 20 ns step limit and the default charge tolerance.
+The core's three matched blocks are drawn (layout/, Magic Tcl) and every bench of the whole circuit simulates their capacitance extraction: dryref_qpair, dryref_rptat and dryref_inpair are extracted, and the other blocks are schematics with junction areas computed by the kit and estimated wire loads. signoff's table calls every row 'met on the schematic', because the other blocks are schematics; the deck of each run holds the three drawn blocks as extracted netlists with their wiring capacitance. The figures below come from the `signoff run signoff/dryref.toml` of a `.ci/run` check on a clean clone of commit 28ffffe, which ended SIGNOFF PASS with all 43 items met and the three planted faults caught (doc/notes/ci.md).
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| reference after calibration | 1.210 to 1.230 V (tt), 1.195 to 1.245 V | 1.2206 V | 1.2275 V | 1.2098 V | cal |
+| reference after calibration | 1.210 to 1.230 V (tt), 1.195 to 1.245 V | 1.2209 V | 1.2278 V | 1.2102 V | cal |
 | calibrated code | 12 to 19 (own) | 16 | 16 | 17 | cal |
-| calibration done and settled | 300 us | 103.4 us | 103.5 us | 102.8 us | cal |
-| supply current, logic idle | 40 uA (tt) | 35.6 uA | 26.0 uA | 46.2 uA | cal |
-| largest npn13G2 VCE while calibrating | 1.5 V (own) | 1.362 V | 1.333 V | 1.370 V | cal |
+| calibration done and settled | 300 us | 103.7 us | 103.5 us | 103.2 us | cal |
+| supply current, logic idle | 40 uA (tt) | 37.7 uA | 27.5 uA | 49.0 uA | cal |
+| largest npn13G2 VCE while calibrating | 1.5 V (own) | 1.362 V | 1.335 V | 1.369 V | cal |
 | start-up after a 1 ms ramp | 200 us | settled before the ramp ends | settled before the ramp ends | settled before the ramp ends | startup |
-| code after start-up | 12 to 19 (own) | 16 | 16 | 16 | startup |
+| code after start-up | 12 to 19 (own) | 16 | 16 | 17 | startup |
 | largest npn13G2 VCE during start-up | 1.5 V (own) | 1.364 V | 1.333 V | 1.361 V | startup |
 | avdd at the bias block's first ready, 1 ms ramp | 2.4 V or more (own) | 2.580 V | 2.621 V | 2.669 V | bias_ramp |
 | highest ready while avdd rises from 1.0 to 2.4 V | 1.5 V (own) | 1.18 V | 1.36 V | 0.00 V | bias_ramp |
-| temperature coefficient, box | 60 ppm/C (stretch 30) | 34.8 ppm/C | 12.2 ppm/C | 48.4 ppm/C | tc |
+| temperature coefficient, box | 60 ppm/C (stretch 30) | 34.0 ppm/C | 11.7 ppm/C | 48.1 ppm/C | tc |
 | largest npn13G2 VCE, 3.6 V | 1.5 V | 1.353 V | 1.372 V | 1.336 V | tc |
-| code of the calibration-state search at 27 C | 12 to 19 (own) | 16 | 16 | 16 | tc |
-| PSRR at 10 kHz | 45 dB | 49.0 dB | 47.8 dB | 49.8 dB | psrr |
-| phase margin, worst 0 dB crossing | 50 deg | 100.3 deg | 102.8 deg | 97.8 deg | loop |
-| gain margin, worst -180 deg crossing | 10 dB (own) | 16.6 dB | 16.4 dB | 16.6 dB | loop |
+| code of the calibration-state search at 27 C | 12 to 19 (own) | 16 | 16 | 17 | tc |
+| PSRR at 10 kHz | 45 dB | 48.6 dB | 47.4 dB | 49.3 dB | psrr |
+| phase margin, worst 0 dB crossing | 50 deg | 105.0 deg | 106.5 deg | 103.0 deg | loop |
+| gain margin, worst -180 deg crossing | 10 dB (own) | 17.9 dB | 17.7 dB | 17.9 dB | loop |
 | 0 dB crossings | exactly 1 (own) | 1 | 1 | 1 | loop |
-| unity-gain frequency | | 0.83 MHz | 0.65 MHz | 1.03 MHz | loop |
-| 2 uA load step on vref: opposite peak over first excursion | 0.3 (own) | 0.060 | 0.053 | 0.071 | loadstep |
-| 2 uA load step: peak deviation, time to stay within 0.1 mV | | 3.13 mV, 0.48 us | 3.30 mV, 0.56 us | 2.94 mV, 0.44 us | loadstep |
-| trim span and largest step | 12 mV, 0.8 mV (tt) | 12.04 mV, 0.794 mV | | | trim |
-| largest trim step at -40 and 85 C | 0.824 mV (own, tt) | 0.803 mV, 0.792 mV | | | trim |
-| error at the code calibrated on transistors at the logic's timing, 30 samples | ±10 mV, mean and 3 sigma (own) | 0.48 mV, -7.66 to 8.62 mV | | | calmodel |
-| error at code 16 before calibration, 30 samples | printed (stretch) | 3.47 mV, -42.4 to 49.4 mV | | | calmodel |
-| calibration-state code minus closed-loop null code | -1 to 1, every sample (own) | 0 (24 samples), 1 (6 samples) | | | calmodel |
-| model's code minus the transistors' code | -1 to 1, every sample (own) | 0 (28 samples), 1 and -1 (one each) | | | calmodel (model against transistors) |
-| calibration-state offset, input-referred, 30 samples | printed | -1.63 mV mean, 3.99 mV sigma | | | calmodel |
-| error after calibration, the model's own search fed by each sample's transistor run, 30 samples | ±10 mV, mean and 3 sigma | 0.36 mV, -7.18 to 7.90 mV | | | calmodel (model) |
+| unity-gain frequency | | 0.66 MHz | 0.53 MHz | 0.83 MHz | loop |
+| 2 uA load step on vref: opposite peak over first excursion | 0.3 (own) | 0.063 | 0.055 | 0.079 | loadstep |
+| 2 uA load step: peak deviation, time to stay within 0.1 mV | | 3.16 mV, 0.52 us | 3.33 mV, 0.60 us | 2.98 mV, 0.50 us | loadstep |
+| trim span each side and largest step, input-referred | 12 mV, 0.8 mV | 12.15 mV, 0.787 mV | 12.16 mV, 0.788 mV | 12.19 mV, 0.788 mV | trim |
+| largest trim step at -40 and 85 C | 0.824 mV (own, tt) | 0.770 mV, 0.802 mV | | | trim |
+| trim span at -40 and 85 C | no row | 11.88 mV, 12.39 mV | | | trim |
+| error at the code calibrated on transistors at the logic's timing, 30 samples | ±10 mV, mean and 3 sigma (own) | 0.68 mV, -7.63 to 9.00 mV | | | calmodel |
+| error at code 16 before calibration, 30 samples | printed (stretch) | 2.63 mV, -43.2 to 48.4 mV | | | calmodel |
+| calibration-state code minus closed-loop null code | -1 to 1, every sample (own) | 0 (22 samples), 1 (8 samples) | | | calmodel |
+| model's code minus the transistors' code | -1 to 1, every sample (own) | 0 (27 samples), -1 (2 samples), 1 (1 sample) | | | calmodel (model against transistors) |
+| calibration-state offset, input-referred, 30 samples | printed | -1.43 mV mean, 4.08 mV sigma | | | calmodel |
+| error after calibration, the model's own search fed by each sample's transistor run, 30 samples | ±10 mV, mean and 3 sigma | 0.69 mV, -7.71 to 9.10 mV | | | calmodel (model) |
 | model against transistors, largest vref difference over -40 to 85 C | 2 mV (tt) | 0.29 mV (at 85 C) | | | modeltc (model against extracted core) |
 | failed checks of the logic bench around the model | 0 | 0 | | | logic (model and RTL) |
 | outputs unknown after reset | 0 | 0 | | | logic (model and RTL) |
@@ -62,9 +63,9 @@ The drawn blocks, each judged alone by its own configuration (`signoff run signo
 |---|---|---|---|---|
 | dryref_qpair | 16 x 32 unit npn13G2 of the kit's cell, common centroid, ring of 100 dummies | 29913 um2 | clean, match | 2.1 um |
 | dryref_rptat | 24 + 16 equal rppd units interleaved, a dummy at each end | 2587 um2 | clean, match | no N+ area |
-| dryref_inpair | 2 x 6 fingers in ABBA order, a dummy at each end | 272 um2 | clean, match | 5.4 um |
+| dryref_inpair | 2 x 8 fingers in the order AA, BBBB, AAAA, BBBB, AA, an off separator gate between groups, a dummy at each end | 320 um2 | clean, match | 4.2 um |
 
-Every row of the specification is built, and signoff/pending is empty. The datasheet (doc/datasheet.rst) has the curves behind these rows and the output noise, an estimate from .noise (`make noise`). The runs at the crossings of the specification's ranges are in doc/notes/crossings.md. The check run of commit 0d18fb0 took 15.7 minutes on eight cores and 107.9 CPU-minutes (user and system time of the whole `.ci/run`), within CI's budgets of 30 minutes and 150 CPU-minutes. This machine's speed varies from day to day: the same work has taken from 108 to 186 CPU-minutes, and on a slow day the check of commit c808c3d, held to two cores, took 76.8 of the 120 minutes that CI allows there at 151 CPU-minutes (doc/notes/ci.md).
+Every row of the specification is built, and signoff/pending is empty. The datasheet (doc/datasheet.rst) has the curves behind these rows and the output noise, an estimate from .noise (`make noise`). The runs at the crossings of the specification's ranges are in doc/notes/crossings.md. The check run of commit 28ffffe took 14.3 minutes on eight cores and 75.5 CPU-minutes (user and system time of the whole `.ci/run`), 1.13 times the 66.6 CPU-minutes of the check of commit c381e0c run right after it on the same machine. CI's budgets are 30 minutes on eight cores and 1.3 times the CPU time of commit c381e0c's check on the same machine and day, because this machine's speed varies from day to day: the check of commit c381e0c took 66.6 and 70.7 CPU-minutes in two runs on this day, earlier checks of the same benches took 108 to 186 CPU-minutes on other days, and on a slow day the check of commit c808c3d, held to two cores, took 76.8 of the 120 minutes that CI allows there at 151 CPU-minutes (doc/notes/ci.md).
 
 ## Commands
 
@@ -112,7 +113,7 @@ The analog top `dryref` (circuits/dryref.sp) carries the logic interface (cal, t
 
 ## Limitations
 
-- When cal falls, vref overshoots toward avdd for about 1 us (3.22 V at tt after a 10 us ramp) before it settles; no row limits this, and no fix has been made (doc/notes/core.md).
+- When cal falls, vref overshoots toward avdd for about 1 us (3.24 V at tt after a 10 us ramp) before it settles; no row limits this, and no fix has been made (doc/notes/core.md).
 - Q2's array units run near 4 nA with VBE near 0.5 V, below the 0.65 V that the kit states as the model's range. The design relies on the model's ideal exponential there.
 - Noise comes from a small-signal .noise analysis of the closed loop and is an estimate; the devices are silent in transient.
 - The real-number model in calmodel takes the sample's trim step, closed-loop offset, weight and vref at code 16 from its transistor run, and its calibration-state offset from the first stage's output at fixed codes, placed against the second stage's trip level and the first stage's slope of the part without mismatch (`make cal-transfer`). Its other parameters are the design values of model/design.tcl; in modeltc every parameter comes from block runs at the corner (doc/notes/model.md, doc/notes/calmodel.md).

@@ -4,7 +4,7 @@
 
 The PTAT current comes from a self-biased loop of one npn13G2 against eight, with delta VBE across a 120 kOhm rppd resistor. Each branch carries 0.5 uA at 27 C. The branch of the single emitter also contains the cascode replica (w=1u l=1u at 0.5 uA, the same current density as w=2u l=1u at 1 uA) on top of a 1.3 MOhm rppd string, so the replica source sits at VBE plus a PTAT drop, about 1.27 V at tt. Its gate is vcas. A third mirror branch feeds 1 uA into one unit NMOS (w=1u l=4u), whose gate is nbias.
 
-The temperature-flat current for pbias is the sum of VBE/R (an npn with an NMOS follower driving 1.2 MOhm of rppd) and a PTAT share from an nbias-gated NMOS. The sum flows into 38 unit PMOS devices (w=1u l=8u), so each unit carries 23 nA at tt.
+The temperature-flat current for pbias is the sum of VBE/R (an npn with an NMOS follower driving 1.2 MOhm of rppd) and a PTAT share from an nbias-gated NMOS. The sum flows into 38 unit PMOS devices (w=1u l=8u), so each unit carries 24 nA at tt. The PTAT share (xmn2, 9.6 um long) is set so that the trim step, which the unit current sets against the input pair's gm, is the same at the three corners (doc/notes/core.md); the unit current then varies by 0.7% from -40 to 85 C at tt.
 
 The kick pin is the gate of the loop PMOS mirror. dryref_startup starts the loop by sinking current out of kick, which pulls that gate towards vss.
 
@@ -19,16 +19,16 @@ The block benches (benches/bias.sp, bias_ramp.sp, bias_kick.sp and bias_temp.sp)
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | ibias_ua | 0.997 | 0.702 | 1.325 |
-| iu_na | 23.0 | 21.0 | 25.4 |
+| iu_na | 23.9 | 21.7 | 26.7 |
 | vcas_v | 2.230 | 2.229 | 2.222 |
 | vcas_src_v | 1.263 | 1.208 | 1.311 |
 | ready_v | 3.30 | 3.00 | 3.60 |
-| idd_bias_ua | 3.22 | 2.51 | 4.03 |
+| idd_bias_ua | 3.26 | 2.54 | 4.08 |
 | start_ok | 1 | 1 | 1 |
 | start_ok_ramp (1 ms) | 1 | 1 | 1 |
 | ready_avdd_v (1 ms ramp) | 2.580 | 2.621 | 2.669 |
 | ready_low_max_v (avdd 1.0 to 2.4 V) | 1.18 | 1.36 | 0.00 |
-| iu_flat_pct | 1.05 | 1.02 | 0.98 |
+| iu_flat_pct | 0.70 | 0.71 | 0.77 |
 | ibias_ratio | 1.53 | 1.53 | 1.54 |
 | vcas_src_min_v / max_v over temperature | 1.205 / 1.313 | 1.208 / 1.316 | 1.203 / 1.311 |
 | kick_on_ua | 3.05 | 2.14 | 4.05 |

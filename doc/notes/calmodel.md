@@ -77,21 +77,21 @@ tests/measure.tcl runs the bench's control block against tests/cases/calmodel_kn
 
 ## Runs
 
-The 30 samples of the check run of commit 1b71031 (`.ci/run`, doc/notes/ci.md), extracted core:
+The 30 samples of the check run of commit 28ffffe (`.ci/run`, doc/notes/ci.md), extracted core:
 
 | figure | mean | sigma | mean - 3 sigma | mean + 3 sigma | range |
 |---|---|---|---|---|---|
-| cal_error_mv (model) | 0.36 | 2.51 | -7.18 | 7.90 | -4.67 to 4.77 |
-| cal_dc_error_mv (transistors) | 0.48 | 2.71 | -7.66 | 8.62 | -4.63 to 4.83 |
-| precal_error_mv | 3.47 | 15.30 | -42.44 | 49.38 | -37.18 to 37.65 |
-| offset_cal_mv | -1.63 | 3.99 | -13.59 | 10.33 | -10.53 to 9.13 |
-| cal_model_difference_mv | -0.12 | 0.76 | -2.41 | 2.18 | -2.76 to 2.89 |
+| cal_error_mv (model) | 0.69 | 2.80 | -7.71 | 9.10 | -6.31 to 5.77 |
+| cal_dc_error_mv (transistors) | 0.68 | 2.77 | -7.63 | 9.00 | -5.47 to 6.52 |
+| precal_error_mv | 2.63 | 15.27 | -43.17 | 48.44 | -23.08 to 49.84 |
+| offset_cal_mv | -1.43 | 4.08 | -13.69 | 10.82 | -14.84 to 5.24 |
+| cal_model_difference_mv | 0.01 | 0.96 | -2.87 | 2.89 | -2.97 to 2.97 |
 
-cal_code ranged from 3 to 28. The model's code equalled the transistors' code in 28 samples; in sample 14 the model ended on 17 and the transistors on 16 (trip_code 17.17), and in sample 24 the model ended on 17 and the transistors on 18 (trip_code 18.00). Both lie within a fifth of a code of a boundary, and there cal_model_difference_mv reaches one code's 2.8 mV. code_difference was 0 in 24 samples and 1 in 6. The fitted trim step ranged from 0.710 to 0.859 mV. The largest walk_settle_mv was 0.00042 mV. 23 samples ran at the first limit (200 ns, chgtol 1e-14), 4 at 50 ns and 1e-14, and 3 at 50 ns and 1e-15, each after stalls in the ramp. The precal figures equal those of the bench's earlier form on the same samples, and the calibration codes of samples 1 to 10 equal those of the runs of `make cal-mismatch` below. cal_dc_error's 3 sigma was -7.35 to 7.91 mV in the earlier form, whose decisions were read 9.9 us after each code, and is -7.66 to 8.62 mV now, so some samples end on other codes. Which ones was not read, because the earlier form's figures of each sample were not kept.
+cal_code ranged from 8 to 31. Sample 11 has a calibration-state offset of -14.84 mV, past the trim span (trip_code 34.3), and ends at code 31 with cal_dc_error 6.52 mV. The model's code equalled the transistors' code in 27 samples. In samples 13, 20 and 25 it ended one code apart (trip_code 19.93, 14.01 and 15.99), each within a tenth of a code of a boundary, and there cal_model_difference_mv reaches one code's 2.9 to 3.0 mV. code_difference was 0 in 22 samples and 1 in 8. The fitted trim step ranged from 0.749 to 0.826 mV. The largest walk_settle_mv was 0.0028 mV. 25 samples ran at the first limit (500 ns, chgtol 1e-14) and 5 at 500 ns and 4e-15, after stalls in the ramp; the end code was read in 14 samples.
 
 ### The whole circuit beside calmodel
 
-`make cal-mismatch` on commit 234ef66 ran the cal bench (the whole circuit with both dryref_latch instances, the logic in Icarus and the 10 us ramp) on samples 1 to 10 of the draw that CI uses, and calmodel on the same ten samples (616 s on eight cores, 52 CPU-minutes). cal vref is the reference at the end of the cal run; calmodel's figures are its closed-loop reading at its own code and the model's error at the model's code.
+`make cal-mismatch` on commit 234ef66, before the input pair was degenerated, ran the cal bench (the whole circuit with both dryref_latch instances, the logic in Icarus and the 10 us ramp) on samples 1 to 10 of the draw that CI uses, and calmodel on the same ten samples (616 s on eight cores, 52 CPU-minutes). cal vref is the reference at the end of the cal run; calmodel's figures are its closed-loop reading at its own code and the model's error at the model's code.
 
 | sample | cal code | cal vref | calmodel code | model code | cal_dc_error | cal_error (model) | vref difference |
 |---|---|---|---|---|---|---|---|

@@ -32,6 +32,41 @@ ngspice's `meas` keeps seven significant digits (1.227551e+00), so a difference 
 | 6, commit 10a4f83 | loop and psrr with KLU; benches/retry.tcl runs their seeded operating point with the sparse solver, because KLU refuses a nodeset on some nodes ('KLU mode cannot create a new element'), and tests that it drops klu from that deck alone; cal and calmodel try a charge tolerance of 4e-15 before 1e-15 after a stall in the ramp | the check run below: 149.8 CPU-minutes and 21.3 minutes on eight cores, on a day when the machine ran slower (below). `signoff sim` of one bench before it: loop took 85, 135 and 62 s at tt, slow_cold and fast_hot (129, 298 and 117 s in the check run of 8f8e88b) and psrr 58, 49 and 40 s (68, 64 and 102 s), every figure equal; at slow_cold loop's own start failed in 33 s instead of 144. Four of the five calmodel samples that had stalled in the ramp at 1e-14 ran through at 4e-15 with a quarter fewer points than at 1e-15 and the same figures to six digits; cal at tt ran at 4e-15 in 196 s (253 s at 1e-15), settled at 103.36 us against 103.25. Tried and not kept: tc with KLU (its temperature sweep failed at 85 C at slow_cold, as in attempt 1); calmodel at 2e-14 after a stall (all five stalled again); `.options maxord=3` in calmodel (the same number of points to the last; whether ngspice took the option was not checked) |
 | 7, commit fbc8f79 (notes in 0d18fb0) | calmodel leaves the fifth trial's code on the pins instead of setting the end code 31 where the calibration code is under 26, since that reading lies past the model's window (doc/notes/calmodel.md); startup's clock has 1 ns edges instead of 10 ns | the check run below: 107.9 CPU-minutes and 15.7 minutes on eight cores; the same `.ci/run` of commit 4719113 (attempt 6's benches) right after it took 108.2 CPU-minutes, so on that day the saving was within the spread between two runs (startup 16.8 against 18.8 minutes, calmodel 41.7 against 43.0, trim, unchanged, 7.9 against 6.9). The counts show it: `signoff sim` of one bench before it: calmodel samples 1 to 8 gave the same codes and errors, and the four samples of the upper half ran 69 to 72 s against 75 to 89 s; a 200 us piece of startup at tt took 8,903 Newton iterations with 1 ns edges against 10,319 with 10 ns (1,949 and 2,056 accepted points), and the three whole startup runs printed the figures of the 10 ns runs (tt equal in every digit, vce_peak_v at slow_cold 1.33346 against 1.333). Tried and not kept: calmodel from the operating point with the supplies up instead of the ramp (two of eight samples found no operating point, after gmin and source stepping, and where it converged it took 12 s of gmin stepping, about what the ramp costs; the figures were equal where it ran); trim as a dc sweep of the code in the closed loop (slower than the transient: every code went through gmin stepping, and none of the three temperatures had finished after 3.5 minutes); the charge tolerance 1e-13, trtol 20, trapezoidal integration, and 1, 30 or 100 pF instead of 10 pF on calmodel's trim pins (each stalled in the supply ramp in six of seven samples or in the one tried); trim at a 500 ns limit (10% less time at 27 and 85 C, two more stalls at -40 C, the same figures); 1 ns clock edges in cal: its settling time moved by 10 us, one clock period, at slow_cold and fast_hot (113.4 and 112.8 us), likely because the bench releases reset at 20 us, on a clock edge, and the faster edge now passes before the reset does; cal keeps its 10 ns edges (in startup the logic waits for ready, hundreds of microseconds later, and its figures did not move); the bias_kick bench at the default charge tolerance (9,595 steps against 14,255 at tt, the same kick currents, but a stall in xq1 at 10.3 us at slow_cold; the deck runs without the retry runner); the 100 dummy npn13G2 of the core arrays cost nothing measurable (a sample without them ran 52.6 s against 53.3 s) |
 
+## Check run of commit 28ffffe
+
+`.ci/run` on a clean clone of commit 28ffffe with an empty HOME and a copy of shared/ beside it, with no other job on the machine, timed as `command time -f "%e %U %S" bash .ci/run`: exit 0 after 860 s wall (14.3 minutes), 4502 s user and 30 s system, so 75.5 CPU-minutes. SIGNOFF PASS for dryref (43 of 43 items in 789 s; the three faults caught in 13 s) and for dryref_qpair, dryref_rptat and dryref_inpair; the lock check compared equal. The project tests passed (logic 1795 checks and 41 cases, calmodel 40, modeltc 53, flow 30, measure 161, retry 45, rule measure 53), and the clone's tree was clean afterwards.
+
+Right after it, the same `.ci/run` of commit c381e0c as the day's baseline: exit 2 after 549 s wall, 3971 s user and 26 s system, so 66.6 CPU-minutes. Its dryref run met its own 43 items (511 s) and caught its three faults, and failed the lock check, because the locked limits now hold trim_span and trim_step at every corner; `make signoff` stops there, so the three drawn blocks' configurations, about 20 s of wall time in the run above, did not run. The check run took 1.13 times the baseline's CPU time. An earlier `.ci/run` of c381e0c on the same day, in the same way, took 70.7 CPU-minutes (584 s).
+
+Run time of each bench in the two runs, from the files in its run folders:
+
+| bench | runs, 28ffffe | 28ffffe, minutes | c381e0c, minutes | step limit and charge tolerance used, 28ffffe |
+|---|---|---|---|---|
+| calmodel | 30 | 27.1 | 27.2 | 500 ns and 1e-14 in 25 samples, 4e-15 in 5 (c381e0c: 23, 4, and 1e-15 in 3) |
+| startup | 3 | 11.5 | 9.9 | 1 us and 1e-14 |
+| tc | 6 | 11.3 | 7.7 | 200 ns and 1e-14 |
+| trim | 5 (3 on c381e0c) | 11.1 | 4.6 | 200 ns and 1e-14; 50 ns at -40 C after five stalls (c381e0c: 100 ns after two) |
+| cal | 3 | 5.3 | 4.4 | 200 ns and 1e-14; 4e-15 at tt after a stall in the ramp |
+| loop | 3 | 1.5 | 2.3 | |
+| loadstep | 3 | 1.7 | 1.7 | 20 ns and 1e-14 |
+| bias_kick | 3 | 1.5 | 1.5 | |
+| flow | 1 | 1.2 | 1.2 | |
+| psrr | 3 | 1.1 | 1.0 | |
+| lsup | 3 | 1.1 | 1.1 | |
+| modeltc | 1 | 0.9 | 0.8 | |
+| latch_ramp, latch | 6 | 1.4 | 1.4 | |
+| dac, bias, bias_ramp, bias_temp, logic | 13 | 0.9 | 0.8 | |
+| spec check, all benches | 79 | 77.6 | 65.6 | |
+
+The locked trim rows at slow_cold and fast_hot add two trim runs, 3.4 minutes. The trim at -40 C at tt stalled five times in its ramp, one of them at 192 us (attempt 2, 200 ns and 1e-15), before 50 ns and 1e-16 ran through.
+
+Two check runs came before this one on the same day, and their failures were mended:
+
+- Commit 05cdec8: exit 2 after 976 s, 94.8 CPU-minutes (1.34 times the first baseline of the day). dryref met its 43 items, but the planted fault dac_steering_swapped was not caught: in its copy the dac bench stalled at slow_cold ('timestep too small' at 6.3 us), so no item went from pass to fail. tc took 20.9 minutes, its closed-loop sweep 577 s at slow_cold with avdd at 3.6 V and 180 s at fast_hot (73 and 74 s on c381e0c). Commit a907473 gave the dac bench a 50 ns step limit with itl4=200, and tc's sweep a nodeset on vref.
+- Commit 4348b6d (a907473 with calmodel's slope corrected): stopped after 17 minutes, with tc at slow_cold in dynamic gmin stepping at the first point of its sweep for more than 14 minutes, after its calibrating transient. Commit 28ffffe gave the sweep nodesets on eight more nodes (doc/notes/core.md).
+
+The `.ci/run` of commit 05cdec8 was first started from a folder whose path had a capital letter, and stopped at once in `make test-cosim` with final code 0: ngspice lowercases the vvp's path that `make rtl` writes into a .param string, so the co-simulation does not open it. It ran from a lower-case path. That fault is not mended by these commits.
+
 ## Check run of commit 0d18fb0
 
 `.ci/run` on a clean clone of commit 0d18fb0 (attempt 7) with an empty HOME and a copy of shared/ beside it, with no other job on the machine, timed as `command time -f "%e %U %S" bash .ci/run`: exit 0 after 943 s wall (15.7 minutes), 6427 s user and 49 s system, so 107.9 CPU-minutes. SIGNOFF PASS for dryref (43 of 43 items in 825 s; the three faults caught in 15 s) and for dryref_qpair, dryref_rptat and dryref_inpair; the lock check compared equal. The project tests passed (logic 1795 checks and 41 cases, calmodel 40, modeltc 53, flow 30, measure 161, retry 45, rule measure 53).

@@ -58,11 +58,23 @@ Each input device now returns to the tail through 17.5 kOhm of rppd (xrs1, xrs2)
 | 2 | degeneration of 26 kOhm | 1.0087, 0.9949 | 1.30% | a fifth less gm1 for little more room; not kept |
 | 3 | attempt 1 with xmn2 9.6 um long | 1.0010, 1.0025 | 2.5% | kept; 9.0 um gave 0.994 and 1.0086 |
 | 4 | units 0.89 um wide, for a centred step | 1.0176, 0.9919 (largest step) | | slow_cold step 0.822 mV, missed: the narrow units' current moved with the corner against the pbias diode (10.585, 9.658 and 11.729 nA) |
-| 5 | units 1.066 um wide and 19.1 um long (kept) | | | every row met (table below) |
+| 5 | units 1.066 um wide and 19.1 um long (kept) | 1.0001, 1.0030 | | every row met (table below) |
 
-The window is the range of unit currents, relative to the one used, in which both rows hold at the three corners. Attempts 1 to 3 ran with the pair as a schematic of six 10 um fingers a device, attempts 4 and 5 with the redrawn pair extracted, all as `signoff sim signoff/dryref.toml trim --corner tt,slow_cold,fast_hot` on the working tree before the change was committed. At -40 and 85 C at tt attempt 5 gave 0.770 and 0.802 mV (own row 0.824 mV).
+The window is the range of unit currents, relative to the one used, in which both rows hold at the three corners. Attempts 1 to 3 ran with the pair as a schematic of six 10 um fingers a device, attempts 4 and 5 with the redrawn pair extracted, all as `signoff sim signoff/dryref.toml trim --corner tt,slow_cold,fast_hot` on the working tree before the change was committed. The circuit kept, in the check run of commit 28ffffe (doc/notes/ci.md), drawn core extracted:
 
-With the change, psrr's operating point failed from ngspice's own start at tt and fast_hot with gmin 1e-14, and in the seeded run that follows the operating point at tt took 6.4 minutes, and the one that the ac analysis repeats had not ended when the run was stopped several minutes later. Operating points alone of the psrr deck converged at gmin 1e-13 and 1e-15 at the three corners, and at three of the four crossings each (1e-15 failed at slow_cold_high, 1e-13 at fast_hot_low); psrr now runs at 1e-15 and keeps the seed behind it. The tc bench's closed-loop sweep, which had no nodeset, spent minutes in dynamic gmin stepping at its first point at fast_hot and at slow_cold with avdd at 3.6 V, and with a nodeset on vref alone at slow_cold, where the sweep follows the calibrating transient. It now starts from nodesets on vref and eight nodes of the core and the amplifier at their levels at tt (inp and inn at avdd less 0.95 V), and the six runs took 93 to 172 s with tc_ppm equal within 0.001 ppm/C (doc/notes/ci.md). The dac bench stalled once at slow_cold ('timestep too small' at 6.3 us in a level shifter) with 16 um units and the larger PTAT share; with 19.1 um units it runs through at the three corners.
+| corner | largest step | smallest step | span, the smaller side |
+|---|---|---|---|
+| tt | 0.787 mV | 0.784 mV | 12.15 mV |
+| slow_cold | 0.788 mV | 0.784 mV | 12.16 mV |
+| fast_hot | 0.788 mV | 0.786 mV | 12.19 mV |
+| tt at -40 C | 0.770 mV (own row 0.824 mV) | 0.766 mV | 11.88 mV |
+| tt at 85 C | 0.802 mV (own row 0.824 mV) | 0.799 mV | 12.39 mV |
+
+The step rises 4% from -40 to 85 C at tt, so the span at tt and -40 C falls under 12 mV. That point is not a corner of the specification and no row holds it; before the change it gave 12.01 mV. Requiring 12 mV there as well would leave a window of about 0.4% for the unit current with any PTAT share tried.
+
+The change costs, at tt unless given: 37.7 uA of supply against 35.6 uA (the tail's 2 uA); a unity-gain frequency of 0.66 MHz against 0.83 MHz; PSRR at 10 kHz 0.4 to 0.5 dB lower at each corner; output noise at 1 kHz of 1.78 uV/sqrt(Hz) against 1.46, from the larger mirror current and the degeneration (`make noise`). The error at the transistors' calibrated code over 30 samples is -7.63 to 9.00 mV (mean and 3 sigma) against -7.66 to 8.62 mV, and the model's -7.71 to 9.10 mV against -7.18 to 7.90 mV. In that run sample 11 has a calibration-state offset of -14.8 mV, past the trim span, and ends at code 31 with 6.5 mV of error; the sample of that number had 2.6 mV on commit c381e0c. Whether the kit's mismatch draw for a sample stays with each device when devices are added was not checked.
+
+With the change, psrr's operating point failed from ngspice's own start at tt and fast_hot with gmin 1e-14, and in the seeded run that follows the operating point at tt took 6.4 minutes, and the one that the ac analysis repeats had not ended when the run was stopped several minutes later. Operating points alone of the psrr deck converged at gmin 1e-13 and 1e-15 at the three corners, and at three of the four crossings each (1e-15 failed at slow_cold_high, 1e-13 at fast_hot_low); psrr now runs at 1e-15 and keeps the seed behind it. The tc bench's closed-loop sweep, which had no nodeset, spent minutes in dynamic gmin stepping at its first point at fast_hot and at slow_cold with avdd at 3.6 V, and with a nodeset on vref alone at slow_cold, where the sweep follows the calibrating transient. It now starts from nodesets on vref and eight nodes of the core and the amplifier at their levels at tt (inp and inn at avdd less 0.95 V), and the six runs took 93 to 172 s with tc_ppm equal within 0.001 ppm/C (doc/notes/ci.md). The dac bench, which runs without the retry runner, stalled at slow_cold at 6.3 us of its ramp in some of these circuits and in one fault copy; it now runs at a 50 ns step limit with itl4=200 (doc/notes/dac.md).
 
 ## Trim bench: a failed operating point read as a step
 
