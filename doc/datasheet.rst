@@ -92,6 +92,11 @@ Operating conditions
      - 100 kHz
    * - vref load
      - 5 pF (cap_cmim)
+   * - avdd rise time, 0 V to the final level
+     - 10 us or longer
+
+A faster rise is outside these conditions: on a 1 us rise to 3.6 V at fast_hot, npn13G2 devices
+exceed the 1.5 V collector-emitter limit.
 
 The corners are tt (typical MOS, passives and npn13G2, 3.3 V, 27 C), slow_cold (slow, 3.0 V,
 -40 C) and fast_hot (fast, 3.6 V, 85 C), with a second supply of 3.6 V at each corner for the
