@@ -60,6 +60,10 @@ Run time of each bench in the two runs, from the files in its run folders:
 
 The locked trim rows at slow_cold and fast_hot add two trim runs, 3.4 minutes. The trim at -40 C at tt stalled five times in its ramp, one of them at 192 us (attempt 2, 200 ns and 1e-15), before 50 ns and 1e-16 ran through.
 
+The same `.ci/run` of commit 03227f4 (28ffffe with notes only) at the end of the day: exit 0 after 829 s wall (13.8 minutes), 4549 s user and 31 s system, so 76.3 CPU-minutes, 1.15 times the baseline above; SIGNOFF PASS for dryref (43 of 43, faults 3 of 3) and the three drawn blocks, values.csv equal line for line to that of 28ffffe, and the clone's tree clean afterwards. The commit that adds this paragraph changes notes only and was not run through `.ci/run` again.
+
+The README's two commands on fresh clones with an empty HOME: in /tmp/NewUser/Dryref, a path with capital letters, `make test` stopped in `make test-cosim` (final code 0, done never rose) and `make cal` ended with exit 2 after 69 s at code 0, because the co-simulation's vvp was not opened (below). In a lower-case path `make cal` ended with exit 0 after 102 s: vref 1.22091 V, code 16, settled at 103.71 us, 37.70 uA.
+
 Two check runs came before this one on the same day, and their failures were mended:
 
 - Commit 05cdec8: exit 2 after 976 s, 94.8 CPU-minutes (1.34 times the first baseline of the day). dryref met its 43 items, but the planted fault dac_steering_swapped was not caught: in its copy the dac bench stalled at slow_cold ('timestep too small' at 6.3 us), so no item went from pass to fail. tc took 20.9 minutes, its closed-loop sweep 577 s at slow_cold with avdd at 3.6 V and 180 s at fast_hot (73 and 74 s on c381e0c). Commit a907473 gave the dac bench a 50 ns step limit with itl4=200, and tc's sweep a nodeset on vref.
