@@ -61,8 +61,8 @@ proc slope {xs ys} {
 # the trip that output rises design_gain_v a code; both from make cal-transfer, the
 # calibration-state transfer without mismatch at tt (doc/notes/calmodel.md). readings outside
 # the window are compressed by the first stage's swing and serve only to bracket the trip
-set trip_x_v 0.0776
-set design_gain_v 0.0643
+set trip_x_v 0.0906
+set design_gain_v 0.0779
 set window_low_v -0.8
 set window_high_v 0.3
 

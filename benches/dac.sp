@@ -21,7 +21,7 @@ xw_vcas vcas 0 cparasitic c=20f
 * d1 and d2 are held at the level of a replica of the mirror diode xm3 on its six nbias units,
 * which follows d1 of the closed loop within 7 mV at every corner; each 0 V source reads the
 * current that its node receives
-xmirror mirror mirror avdd avdd sg13_hv_pmos w=30u l=1u ng=6
+xmirror mirror mirror avdd avdd sg13_hv_pmos w=60u l=2u ng=12
 xsink mirror nbias 0 0 sg13_hv_nmos w=6u l=4u ng=6
 ehold hold 0 mirror 0 1
 vd1 d1 hold 0

@@ -24,8 +24,12 @@ vt0 trim0 0 0
 vclk clk 0 0
 xdut avdd dvdd 0 vref clk cal trim4 trim3 trim2 trim1 trim0 cmp ready dryref
 xcload vref 0 cap_cmim w=57.7u l=57.7u
-* in a seeded run this line comes after the seed's nodesets, so vref starts at 1.22 V there too
-.nodeset v(vref)=1.22
+* the operating point starts from the loop's own levels, as in tc: with vref alone it failed from
+* ngspice's own start at tt. in a seeded run these lines come after the seed's nodesets and
+* replace them on these nodes
+.nodeset v(vref)=1.22 v(xdut.xbody.vbg)=1.03 v(xdut.xbody.c1)=1.26 v(xdut.xbody.c2)=1.26
++ v(xdut.xbody.e1)=0.45 v(xdut.xbody.e2)=0.51 v(xdut.xbody.inp)={vdd-0.95}
++ v(xdut.xbody.inn)={vdd-0.95} v(xdut.xbody.out)=1.22
 
 .control
 * the operating point is taken at a gmin of 1e-15, from the nodesets of a transient from rest

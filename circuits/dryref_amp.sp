@@ -18,16 +18,18 @@ xrs1 s1 tail vss rppd w=2u l=135u $ 17.5 kohm, 1/gm of an input device at 2 ua
 xrs2 s2 tail vss rppd w=2u l=135u $ matches xrs1
 
 * mirror load, current density of m6 so that d2 sits at d1 in balance
-xm3 d1 d1 avdd avdd sg13_hv_pmos w=30u l=1u ng=6 $ six units for pair and replica, density of xm6
-xm4 d2 d1 avdd avdd sg13_hv_pmos w=30u l=1u ng=6 $ matches xm3
+* the mirror carries three times the pair's current, so its mismatch dominates the offset through
+* the degenerated gm; the long channel gives it four times the area at the same w/l
+xm3 d1 d1 avdd avdd sg13_hv_pmos w=60u l=2u ng=12 $ pair and replica, density of xm6, 120 um2 for matching
+xm4 d2 d1 avdd avdd sg13_hv_pmos w=60u l=2u ng=12 $ matches xm3
 
 * common-gate return of cc, 4 uA, so that its gm stands well above the degenerated gm1 and the
 * loop gain is 18 dB under unity where the phase reaches -180 degrees
 * the d1 branch is a replica without cc, so the mirror stays balanced at every temperature and code
 xmcg2 d2 cgg cgs vss sg13_hv_nmos w=20u l=1u ng=2 $ 4 ua, wide for weak inversion
-xmcgs2 cgs nbias vss vss sg13_hv_nmos w=4u l=4u ng=4 $ four nbias units, 4 ua
+xmcgs2 cgs nbias vss vss sg13_hv_nmos w=8u l=8u ng=8 $ w/l of four nbias units, 4 ua, 64 um2 for matching
 xmcg1 d1 cgg cgs1 vss sg13_hv_nmos w=20u l=1u ng=2 $ replica of xmcg2
-xmcgs1 cgs1 nbias vss vss sg13_hv_nmos w=4u l=4u ng=4 $ replica of xmcgs2
+xmcgs1 cgs1 nbias vss vss sg13_hv_nmos w=8u l=8u ng=8 $ replica of xmcgs2
 
 * common-gate bias, two diodes fed from the mirror, about 70 nA; the long leg keeps the supply out of the diode current
 * the gate must be ground-referenced and quiet, because any ripple on it reaches vref through cc

@@ -326,9 +326,9 @@ check calmodel_high_trip $figures code_difference 8 0
 check calmodel_high_trip $figures precal_error_mv 3.4 0.0005
 check calmodel_high_trip $figures cal_dc_error_mv 1.0 0.0005
 check calmodel_high_trip $figures fixed_code_0 16 0
-check calmodel_high_trip $figures fixed_x_v_0 [expr {0.0776 - 3.5*0.0643}] 1e-5
+check calmodel_high_trip $figures fixed_x_v_0 [expr {0.0906 - 3.5*0.0779}] 1e-5
 check calmodel_high_trip $figures fixed_code_1 24 0
-check calmodel_high_trip $figures fixed_x_v_1 [expr {0.0776 + 4.5*0.0643}] 1e-5
+check calmodel_high_trip $figures fixed_x_v_1 [expr {0.0906 + 4.5*0.0779}] 1e-5
 # the end code 31 lies past the model's window for a calibration code under 26, and is not read
 foreach key {fixed_code_2 fixed_x_v_2} {
     if {[dict exists $figures $key]} {
@@ -352,18 +352,18 @@ check calmodel_low_trip $figures code_difference -14 0
 check calmodel_low_trip $figures cal_dc_error_mv 9.8 0.0005
 check calmodel_low_trip $figures loop_code_1 9 0
 check calmodel_low_trip $figures fixed_code_1 8 0
-check calmodel_low_trip $figures fixed_x_v_1 [expr {0.0776 - 0.5*0.0643}] 1e-5
+check calmodel_low_trip $figures fixed_x_v_1 [expr {0.0906 - 0.5*0.0779}] 1e-5
 check calmodel_low_trip $figures fixed_code_2 0 0
-check calmodel_low_trip $figures fixed_x_v_2 [expr {0.0776 - 8.5*0.0643}] 1e-5
+check calmodel_low_trip $figures fixed_x_v_2 [expr {0.0906 - 8.5*0.0779}] 1e-5
 # either side of code 26, from which the end code 31 is read
 set figures [run_case calmodel_high_end $calmodel_circuit {trip 26.5 null 20.5} $calmodel_control]
 check calmodel_high_end $figures cal_code 26 0
 check calmodel_high_end $figures fixed_code_1 24 0
 check calmodel_high_end $figures fixed_code_2 31 0
-check calmodel_high_end $figures fixed_x_v_2 [expr {0.0776 + 4.5*0.0643}] 1e-5
+check calmodel_high_end $figures fixed_x_v_2 [expr {0.0906 + 4.5*0.0779}] 1e-5
 set figures [run_case calmodel_below_end $calmodel_circuit {trip 25.5 null 20.5} $calmodel_control]
 check calmodel_below_end $figures cal_code 25 0
-check calmodel_below_end $figures fixed_x_v_1 [expr {0.0776 - 1.5*0.0643}] 1e-5
+check calmodel_below_end $figures fixed_x_v_1 [expr {0.0906 - 1.5*0.0779}] 1e-5
 if {[dict exists $figures fixed_code_2] || [dict exists $figures fixed_x_v_2]} {
     puts "FAIL calmodel_below_end: the end code was read for calibration code 25"
     incr failed

@@ -1,10 +1,10 @@
 calmodel measurement, known codes
 * the trim sources and cal follow the control block of benches/calmodel.sp, bit 4 on a fixed
 * 1.2 V as the bench's rides on the dvdd ramp. calibrating, out is high for every code under
-* {trip}, and d2 - d1 rises {gain} a code through 77.6 mV at {trip}; in the closed loop vref is
+* {trip}, and d2 - d1 rises {gain} a code through 90.6 mV at {trip}; in the closed loop vref is
 * {vref16} at code 16 and falls 0.8 mV a code, and the amplifier input rises 0.5 mV a code
 * through zero at {null}, reached through a lag of {tau}
-.param trip=19.5 null=11.5 tau=0.1u gain=0.0643 vref16=1.2234
+.param trip=19.5 null=11.5 tau=0.1u gain=0.0779 vref16=1.2234
 vavdd avdd 0 3.3
 vdvdd dvdd 0 1.2
 vcal cal 0 1.2
@@ -24,7 +24,7 @@ xbody code calon body
 .subckt body code calon
 bout out 0 v = 3.3*v(calon)*(v(code) < {trip})
 vd1 d1 0 2.58
-bd2 d2 0 v = 2.58 + 0.0776 + {gain}*(v(code) - {trip})
+bd2 d2 0 v = 2.58 + 0.0906 + {gain}*(v(code) - {trip})
 vinp inp 0 2.3
 bideal ideal 0 v = 2.3 - (1 - v(calon))*0.5e-3*(v(code) - {null})
 rlag ideal inn 1k
