@@ -150,11 +150,13 @@ alterparam code = $&code
 * closed loop, frozen code, swept from the hot end, where the loop starts most easily; ngspice's
 * own gmin and source stepping fail on this circuit at random, and an operating point can land
 * in the core's zero-current state, so the sweep takes the first of a few gmin values that gives
-* every point with vref between 1.1 and 1.35 V
+* every point with vref between 1.1 and 1.35 V. a gmin that stalls is never left for the next,
+* so 1e-14 comes first: at 1e-12 the first point at slow_cold spent over 15 minutes in gmin
+* stepping, where 1e-14 gave the whole sweep in under a minute at every corner
 alterparam calon = 0
 reset
 let op_good = 0
-foreach g 1e-12 1e-14 1e-13 1e-11
+foreach g 1e-14 1e-13 1e-12 1e-11
   if op_good eq 0
     option gmin = $g
     dc temp 85 -40 -5
