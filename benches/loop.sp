@@ -42,8 +42,8 @@ iz 0 vdrive dc 0 ac {izac}
 * on vref, psrr's was still stepping gmin after 25 minutes at fast_mos_slow_passives, and with
 * both it converged there within a minute.
 * where it fails from ngspice's own start, as it did at -40 c at random for every gmin from
-* 1e-14 to 1e-10, benches/retry.tcl -seed runs the deck again from the nodesets of a
-* transient from rest
+* 1e-14 to 1e-10, benches/retry.tcl runs the deck again at 1e-12 (-gmin), and then from the
+* nodesets of a transient from rest (-seed)
 set gmin_used = 1e-14
 option gmin = $gmin_used
 let op_good = 0

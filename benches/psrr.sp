@@ -32,9 +32,11 @@ xcload vref 0 cap_cmim w=57.7u l=57.7u
 + v(xdut.xbody.inn)={vdd-0.95} v(xdut.xbody.out)=1.22
 
 .control
-* the operating point is taken at a gmin of 1e-15, from the nodesets of a transient from rest
-* where it fails from ngspice's own start (benches/retry.tcl -seed, as in the loop bench)
-option gmin = 1e-15
+* the operating point is taken at a gmin of 1e-15; where it fails from ngspice's own start,
+* benches/retry.tcl runs the deck again at 1e-12 (-gmin), and then from the nodesets of a
+* transient from rest (-seed), as in the loop bench
+set gmin_used = 1e-15
+option gmin = $gmin_used
 * a failed operating point leaves no vector vref, and the test on its length is then false
 let op_good = 0
 op

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # usage: tclsh benches/retry.tcl DECK STEP ?STEP ...?
-#        tclsh benches/retry.tcl -seed STOP DECK STEP ?STEP ...?
+#        tclsh benches/retry.tcl -seed STOP ?-gmin GMIN? DECK STEP ?STEP ...?
 #
 # the kit's npn13g2 can stall ngspice ('timestep too small') at one step limit of a transient
 # and not at another. this runs DECK with each limit in turn, set through its line
@@ -14,6 +14,11 @@
 # STOP, its sources following their transient functions; its node voltages are written as
 # nodesets, and the deck runs once more with them, with the sparse solver in place of KLU. it
 # prints op_seeded (0 or 1)
+#
+# with -gmin as well, a failed operating point first sends the deck to a second run from
+# ngspice's own start with its line 'set gmin_used = ...' set to GMIN, and only a failure there
+# to the seed. a failed analysis voids the whole log of its run, so the second gmin cannot be
+# tried inside the deck. the runner prints the gmin of the run whose figures it prints
 
 proc read_text {path} {
     set file [open $path]
@@ -30,8 +35,14 @@ proc write_text {path text} {
 
 # the deck's own include of the top is replaced by signoff's header and cells and the top,
 # followed by the lines in extra
-proc compose {deck header netlist top step {extra {}}} {
+proc compose {deck header netlist top step {extra {}} {gmin {}}} {
     set text [read_text $deck]
+    if {$gmin ne ""} {
+        if {[regexp -all -line {^set gmin_used = \S+$} $text] != 1} {
+            error "$deck has no single line 'set gmin_used = ...'"
+        }
+        regsub -line {^set gmin_used = \S+$} $text "set gmin_used = $gmin" text
+    }
     set chgtol ""
     if {[string first / $step] >= 0} {
         lassign [split $step /] step chgtol
@@ -99,6 +110,15 @@ proc without_klu {text} {
     return [join $lines \n]
 }
 
+# the value of the deck's own line 'set gmin_used = ...'
+proc deck_gmin {deck} {
+    if {[regexp -all -line {^set gmin_used = \S+$} [read_text $deck]] != 1} {
+        error "$deck has no single line 'set gmin_used = ...'"
+    }
+    regexp -line {^set gmin_used = (\S+)$} [read_text $deck] -> value
+    return $value
+}
+
 proc stalled {log} {
     return [regexp -nocase {timestep too small} $log]
 }
@@ -156,8 +176,19 @@ proc main {arguments} {
             error "-seed needs a stop time, not '$seed'"
         }
     }
+    set gmin ""
+    if {[lindex $arguments 0] eq "-gmin"} {
+        if {$seed eq ""} {
+            error "-gmin needs -seed"
+        }
+        set gmin [lindex $arguments 1]
+        set arguments [lrange $arguments 2 end]
+        if {![regexp {^[0-9.]+[eE]-[0-9]+$} $gmin]} {
+            error "-gmin needs a conductance such as 1e-12, not '$gmin'"
+        }
+    }
     if {[llength $arguments] < 2} {
-        error "usage: retry.tcl ?-seed STOP? DECK STEP ?STEP ...?"
+        error "usage: retry.tcl ?-seed STOP ?-gmin GMIN?? DECK STEP ?STEP ...?"
     }
     if {$seed ne "" && [string first / [lrange $arguments 1 end]] >= 0} {
         error "-seed takes step limits without a charge tolerance"
@@ -180,16 +211,32 @@ proc main {arguments} {
     set folder [file normalize $env(SIGNOFF_DIR)]
     file mkdir $folder
 
-    # with -seed, the deck runs first from ngspice's own start; only a failed operating point
-    # sends it to the seed
+    # with -seed, the deck runs first from ngspice's own start, then with -gmin's value; only a
+    # failed operating point sends it on
+    set own_gmin ""
+    if {$gmin ne ""} {
+        set own_gmin [deck_gmin $deck]
+    }
     if {$seed ne ""} {
-        lassign [run_deck $folder plain [compose $deck $header $netlist $top ""]] status log logfile
-        if {[operating_point_failed $log]} {
-            puts stderr "retry: the operating point failed from ngspice's own start, see $logfile"
-        } elseif {$status || [failed $log]} {
-            error "ngspice failed, see $logfile"
-        } else {
-            print_figures $log $logfile "op_seeded = 0"
+        set runs [list plain $own_gmin]
+        if {$gmin ne ""} {
+            lappend runs plain_gmin $gmin
+        }
+        foreach {name value} $runs {
+            set text [compose $deck $header $netlist $top "" {} [expr {$name eq "plain" ? "" : $value}]]
+            lassign [run_deck $folder $name $text] status log logfile
+            if {[operating_point_failed $log]} {
+                puts stderr "retry: the operating point failed from ngspice's own start, see $logfile"
+                continue
+            }
+            if {$status || [failed $log]} {
+                error "ngspice failed, see $logfile"
+            }
+            set lines "op_seeded = 0"
+            if {$gmin ne ""} {
+                append lines "\ngmin_used = $value"
+            }
+            print_figures $log $logfile $lines
             return
         }
     }
@@ -229,7 +276,11 @@ proc main {arguments} {
         if {$status || [stalled $log] || [failed $log]} {
             error "the seeded run failed, see $logfile"
         }
-        print_figures $log $logfile "op_seeded = 1\nseed_step_used = $used"
+        set lines "op_seeded = 1\nseed_step_used = $used"
+        if {$gmin ne ""} {
+            append lines "\ngmin_used = $own_gmin"
+        }
+        print_figures $log $logfile $lines
         return
     }
     error "every step limit stalled ([lrange $arguments 1 end])"

@@ -201,6 +201,59 @@ refused seed_no_stop [run_seed seed_no_stop {-seed DECK 10n}]
 refused seed_bad_stop [run_seed seed_bad_stop {-seed 1x DECK 10n}]
 refused seed_chgtol [run_seed seed_chgtol {-seed 100n DECK 10n/1e-14}]
 
+# with -gmin: a failed operating point is tried again from ngspice's own start at the given
+# gmin before the seed. the stand-in fails below a gmin_used of 1e-13 and reads -1 V without a
+# seed, +1 V from it
+set gmin_deck [read_text [file join $root tests cases retry_gmin_deck.sp]]
+proc run_gmin {name arguments {nodeset {}}} {
+    global gmin_deck seed_deck
+    set saved $seed_deck
+    set seed_deck $gmin_deck
+    set result [run_seed $name $arguments {} 0 $nodeset]
+    set seed_deck $saved
+    return $result
+}
+proc expect_text {name result key value} {
+    global passed failed
+    lassign $result status figures
+    if {$status || ![dict exists $figures $key] || [dict get $figures $key] ne $value} {
+        puts "FAIL $name: exit $status, $key is [expr {[dict exists $figures $key] ? [dict get $figures $key] : {missing}}], expected $value"
+        incr failed
+    } else {
+        incr passed
+    }
+}
+set result [run_gmin gmin_second {-seed 100n -gmin 1e-12 DECK 10n}]
+expect gmin_second_state $result level_v -1
+expect gmin_second_flag $result op_seeded 0
+expect_text gmin_second_used $result gmin_used 1e-12
+set result [run_gmin gmin_own {-seed 100n -gmin 1e-12 DECK 10n} {.nodeset v(x)=0.9}]
+expect gmin_own_state $result level_v 1
+expect_text gmin_own_used $result gmin_used 1e-15
+set result [run_gmin gmin_then_seed {-seed 100n -gmin 1e-14 DECK 10n}]
+expect gmin_then_seed_state $result level_v 1
+expect gmin_then_seed_flag $result op_seeded 1
+expect_text gmin_then_seed_used $result gmin_used 1e-15
+expect gmin_absent [run_gmin gmin_absent {-seed 100n DECK 10n}] op_seeded 1
+# the second run's deck has the new gmin, the first its own
+foreach {file wanted} {plain.sp 1e-15 plain_gmin.sp 1e-12} {
+    set value missing
+    set path [file join $work gmin_second $file]
+    if {[file exists $path]} {
+        regexp -line {^set gmin_used = (\S+)$} [read_text $path] -> value
+    }
+    if {$value ne $wanted} {
+        puts "FAIL gmin_second: $file has gmin $value, expected $wanted"
+        incr failed
+    } else {
+        incr passed
+    }
+}
+refused gmin_no_seed [run_gmin gmin_no_seed {-gmin 1e-12 DECK 10n}]
+refused gmin_garbled [run_gmin gmin_garbled {-seed 100n -gmin tight DECK 10n}]
+refused gmin_no_value [run_gmin gmin_no_value {-seed 100n -gmin DECK 10n}]
+refused gmin_no_line [run_seed gmin_no_line {-seed 100n -gmin 1e-12 DECK 10n}]
+
 # the seed file: wrnodev's lines as nodesets; a garbled or empty file must fail
 namespace eval runner {
     source [file join $::root benches retry.tcl]
