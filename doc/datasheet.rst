@@ -109,7 +109,7 @@ Every transistor figure below comes from the whole circuit (every block as trans
 logic acting where the row says so) with the three drawn blocks (dryref_qpair, dryref_rptat,
 dryref_inpair) taken from their capacitance extraction and the other blocks as schematics with
 estimated wire loads, called "extracted core" here. Unless the run column says otherwise, a
-figure comes from the `signoff run signoff/dryref.toml` of the CI check of commit 28ffffe.
+figure comes from the `signoff run signoff/dryref.toml` of the CI check of commit c4286cd.
 
 .. list-table::
    :header-rows: 1
@@ -124,7 +124,7 @@ figure comes from the `signoff run signoff/dryref.toml` of the CI check of commi
      - 1.210 to 1.230 V (tt), 1.195 to 1.245 V
      - 1.2209 V
      - 1.2278 V
-     - 1.2102 V
+     - 1.2101 V
      - cal, extracted core
    * - calibrated code
      - 12 to 19
@@ -135,14 +135,14 @@ figure comes from the `signoff run signoff/dryref.toml` of the CI check of commi
    * - calibration done, vref within 1 mV, from the start of a 10 us ramp
      - 300 us
      - 103.7 us
-     - 103.5 us
-     - 103.2 us
+     - 104.0 us
+     - 103.3 us
      - cal, extracted core
    * - supply current from avdd, logic idle
      - 40 uA (tt)
-     - 37.7 uA
-     - 27.5 uA
-     - 49.0 uA
+     - 37.5 uA
+     - 27.1 uA
+     - 48.9 uA
      - cal, extracted core
    * - vref within 1 mV after a 1 ms avdd ramp
      - 200 us after the ramp
@@ -152,9 +152,9 @@ figure comes from the `signoff run signoff/dryref.toml` of the CI check of commi
      - startup, extracted core
    * - temperature coefficient, box, -40 to 85 C, code frozen at 27 C
      - 60 ppm/C (stretch 30)
-     - 34.0 ppm/C
-     - 11.7 ppm/C
-     - 48.1 ppm/C
+     - 35.7 ppm/C
+     - 12.9 ppm/C
+     - 49.0 ppm/C
      - tc, extracted core
    * - largest npn13G2 VCE, avdd at 3.6 V
      - 1.5 V
@@ -166,19 +166,19 @@ figure comes from the `signoff run signoff/dryref.toml` of the CI check of commi
      - 45 dB
      - 48.6 dB
      - 47.4 dB
-     - 49.3 dB
+     - 49.2 dB
      - psrr, extracted core
    * - phase margin, worst 0 dB crossing
      - 50 degrees
-     - 105.0 degrees
-     - 106.5 degrees
-     - 103.0 degrees
+     - 103.7 degrees
+     - 105.5 degrees
+     - 101.4 degrees
      - loop, extracted core
    * - gain margin
      - 10 dB
-     - 17.9 dB
-     - 17.7 dB
-     - 17.9 dB
+     - 17.5 dB
+     - 17.1 dB
+     - 17.6 dB
      - loop, extracted core
    * - unity-gain frequency
      -
@@ -188,13 +188,13 @@ figure comes from the `signoff run signoff/dryref.toml` of the CI check of commi
      - loop, extracted core
    * - 2 uA load step: peak, settling to 0.1 mV
      -
-     - 3.16 mV, 0.52 us
-     - 3.33 mV, 0.60 us
-     - 2.98 mV, 0.50 us
+     - 3.28 mV, 0.14 us
+     - 3.45 mV, 0.14 us
+     - 3.10 mV, 0.32 us
      - loadstep, extracted core
    * - trim span each side, input-referred
      - 12 mV
-     - 12.15 mV
+     - 12.16 mV
      - 12.16 mV
      - 12.19 mV
      - trim, extracted core
@@ -212,31 +212,31 @@ figure comes from the `signoff run signoff/dryref.toml` of the CI check of commi
      - trim, extracted core
    * - vref error after calibration, 30 mismatch samples, mean and 3 sigma
      - ±10 mV
-     - 0.69 mV, -7.71 to 9.10 mV
+     - 0.33 mV, -7.66 to 8.32 mV
      -
      -
      - calmodel, the model's own search fed by each sample's extracted-core run
    * - vref error at the code calibrated on transistors at the logic's timing, 30 samples
      - ±10 mV
-     - 0.68 mV, -7.63 to 9.00 mV
+     - 0.25 mV, -7.66 to 8.15 mV
      -
      -
      - calmodel, extracted core
    * - model's calibrated code against the transistors', 30 samples
      - within one code
-     - equal in 27, one code apart in 3
+     - equal in 29, one code apart in 1
      -
      -
      - calmodel, model against extracted core
-   * - amplifier offset while calibrating, input-referred, 30 samples
-     -
-     - -1.43 mV mean, 4.08 mV sigma
+   * - amplifier offset while calibrating, input-referred, 30 samples, mean and 3 sigma
+     - ±12 mV, the trim span
+     - -1.14 mV, -7.45 to 5.17 mV
      -
      -
      - calmodel, extracted core
    * - vref error before calibration (code 16), 30 samples
      - printed
-     - 2.63 mV, -43.2 to 48.4 mV
+     - 1.83 mV, -22.3 to 26.0 mV
      -
      -
      - calmodel, extracted core
@@ -248,10 +248,10 @@ figure comes from the `signoff run signoff/dryref.toml` of the CI check of commi
      - modeltc, model against extracted core
    * - output noise density at 1 kHz, and 10 Hz to 1 MHz
      -
-     - 1.78 uV/sqrt(Hz), 488 uV rms
+     - 1.01 uV/sqrt(Hz), 467 uV rms
      -
      -
-     - `signoff sim datasheet/dryref_datasheet.toml noise --corner tt` on commit 28ffffe, extracted core, .noise estimate
+     - `signoff sim datasheet/dryref_datasheet.toml noise --corner tt` on commit 0361fe1, extracted core, .noise estimate
    * - logic bench failures, unknown outputs after reset
      - 0, 0
      - 0, 0

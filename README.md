@@ -17,39 +17,39 @@ DRYREF is a 1.22 V bandgap reference for an IHP SG13G2 sub-GHz transceiver. It r
 
 ## Results
 
-The core's three matched blocks are drawn (layout/, Magic Tcl) and every bench of the whole circuit simulates their capacitance extraction: dryref_qpair, dryref_rptat and dryref_inpair are extracted, and the other blocks are schematics with junction areas computed by the kit and estimated wire loads. signoff's table calls every row 'met on the schematic', because the other blocks are schematics; the deck of each run holds the three drawn blocks as extracted netlists with their wiring capacitance. The figures below come from the `signoff run signoff/dryref.toml` of a `.ci/run` check on a clean clone of commit 28ffffe, which ended SIGNOFF PASS with all 43 items met and the three planted faults caught (doc/notes/ci.md).
+The core's three matched blocks are drawn (layout/, Magic Tcl) and every bench of the whole circuit simulates their capacitance extraction: dryref_qpair, dryref_rptat and dryref_inpair are extracted, and the other blocks are schematics with junction areas computed by the kit and estimated wire loads. signoff's table calls every row 'met on the schematic', because the other blocks are schematics; the deck of each run holds the three drawn blocks as extracted netlists with their wiring capacitance. The figures below come from the `signoff run signoff/dryref.toml` of a `.ci/run` check on a clean clone of commit c4286cd, which ended SIGNOFF PASS with all 44 items met and the three planted faults caught (doc/notes/ci.md).
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| reference after calibration | 1.210 to 1.230 V (tt), 1.195 to 1.245 V | 1.2209 V | 1.2278 V | 1.2102 V | cal |
+| reference after calibration | 1.210 to 1.230 V (tt), 1.195 to 1.245 V | 1.2209 V | 1.2278 V | 1.2101 V | cal |
 | calibrated code | 12 to 19 (own) | 16 | 16 | 17 | cal |
-| calibration done and settled | 300 us | 103.7 us | 103.5 us | 103.2 us | cal |
-| supply current, logic idle | 40 uA (tt) | 37.7 uA | 27.5 uA | 49.0 uA | cal |
+| calibration done and settled | 300 us | 103.7 us | 104.0 us | 103.3 us | cal |
+| supply current, logic idle | 40 uA (tt) | 37.5 uA | 27.1 uA | 48.9 uA | cal |
 | largest npn13G2 VCE while calibrating | 1.5 V (own) | 1.362 V | 1.335 V | 1.369 V | cal |
 | start-up after a 1 ms ramp | 200 us | settled before the ramp ends | settled before the ramp ends | settled before the ramp ends | startup |
-| code after start-up | 12 to 19 (own) | 16 | 16 | 17 | startup |
+| code after start-up | 12 to 19 (own) | 16 | 16 | 16 | startup |
 | largest npn13G2 VCE during start-up | 1.5 V (own) | 1.364 V | 1.333 V | 1.361 V | startup |
 | avdd at the bias block's first ready, 1 ms ramp | 2.4 V or more (own) | 2.580 V | 2.621 V | 2.669 V | bias_ramp |
 | highest ready while avdd rises from 1.0 to 2.4 V | 1.5 V (own) | 1.18 V | 1.36 V | 0.00 V | bias_ramp |
-| temperature coefficient, box | 60 ppm/C (stretch 30) | 34.0 ppm/C | 11.7 ppm/C | 48.1 ppm/C | tc |
+| temperature coefficient, box | 60 ppm/C (stretch 30) | 35.7 ppm/C | 12.9 ppm/C | 49.0 ppm/C | tc |
 | largest npn13G2 VCE, 3.6 V | 1.5 V | 1.353 V | 1.372 V | 1.336 V | tc |
-| code of the calibration-state search at 27 C | 12 to 19 (own) | 16 | 16 | 17 | tc |
-| PSRR at 10 kHz | 45 dB | 48.6 dB | 47.4 dB | 49.3 dB | psrr |
-| phase margin, worst 0 dB crossing | 50 deg | 105.0 deg | 106.5 deg | 103.0 deg | loop |
-| gain margin, worst -180 deg crossing | 10 dB (own) | 17.9 dB | 17.7 dB | 17.9 dB | loop |
+| code of the calibration-state search at 27 C | 12 to 19 (own) | 16 | 16 | 16 | tc |
+| PSRR at 10 kHz | 45 dB | 48.6 dB | 47.4 dB | 49.2 dB | psrr |
+| phase margin, worst 0 dB crossing | 50 deg | 103.7 deg | 105.5 deg | 101.4 deg | loop |
+| gain margin, worst -180 deg crossing | 10 dB (own) | 17.5 dB | 17.1 dB | 17.6 dB | loop |
 | 0 dB crossings | exactly 1 (own) | 1 | 1 | 1 | loop |
 | unity-gain frequency | | 0.66 MHz | 0.53 MHz | 0.83 MHz | loop |
-| 2 uA load step on vref: opposite peak over first excursion | 0.3 (own) | 0.063 | 0.055 | 0.079 | loadstep |
-| 2 uA load step: peak deviation, time to stay within 0.1 mV | | 3.16 mV, 0.52 us | 3.33 mV, 0.60 us | 2.98 mV, 0.50 us | loadstep |
-| trim span each side and largest step, input-referred | 12 mV, 0.8 mV | 12.15 mV, 0.787 mV | 12.16 mV, 0.788 mV | 12.19 mV, 0.788 mV | trim |
+| 2 uA load step on vref: opposite peak over first excursion | 0.3 (own) | 0.035 | 0.030 | 0.044 | loadstep |
+| 2 uA load step: peak deviation, time to stay within 0.1 mV | | 3.28 mV, 0.14 us | 3.45 mV, 0.14 us | 3.10 mV, 0.32 us | loadstep |
+| trim span each side and largest step, input-referred | 12 mV, 0.8 mV | 12.16 mV, 0.787 mV | 12.16 mV, 0.788 mV | 12.19 mV, 0.788 mV | trim |
 | largest trim step at -40 and 85 C | 0.824 mV (own, tt) | 0.770 mV, 0.802 mV | | | trim |
 | trim span at -40 and 85 C | no row | 11.88 mV, 12.39 mV | | | trim |
-| error at the code calibrated on transistors at the logic's timing, 30 samples | ±10 mV, mean and 3 sigma (own) | 0.68 mV, -7.63 to 9.00 mV | | | calmodel |
-| error at code 16 before calibration, 30 samples | printed (stretch) | 2.63 mV, -43.2 to 48.4 mV | | | calmodel |
-| calibration-state code minus closed-loop null code | -1 to 1, every sample (own) | 0 (22 samples), 1 (8 samples) | | | calmodel |
-| model's code minus the transistors' code | -1 to 1, every sample (own) | 0 (27 samples), -1 (2 samples), 1 (1 sample) | | | calmodel (model against transistors) |
-| calibration-state offset, input-referred, 30 samples | printed | -1.43 mV mean, 4.08 mV sigma | | | calmodel |
-| error after calibration, the model's own search fed by each sample's transistor run, 30 samples | ±10 mV, mean and 3 sigma | 0.69 mV, -7.71 to 9.10 mV | | | calmodel (model) |
+| error at the code calibrated on transistors at the logic's timing, 30 samples | ±10 mV, mean and 3 sigma (own) | 0.25 mV, -7.66 to 8.15 mV | | | calmodel |
+| error at code 16 before calibration, 30 samples | printed (stretch) | 1.83 mV, -22.3 to 26.0 mV | | | calmodel |
+| calibration-state code minus closed-loop null code | -1 to 1, every sample (own) | 0 (19 samples), 1 (11 samples) | | | calmodel |
+| model's code minus the transistors' code | -1 to 1, every sample (own) | 0 (29 samples), -1 (1 sample) | | | calmodel (model against transistors) |
+| calibration-state offset, input-referred, 30 samples | ±12 mV, the trim span, mean and 3 sigma (own) | -1.14 mV, -7.45 to 5.17 mV | | | calmodel |
+| error after calibration, the model's own search fed by each sample's transistor run, 30 samples | ±10 mV, mean and 3 sigma | 0.33 mV, -7.66 to 8.32 mV | | | calmodel (model) |
 | model against transistors, largest vref difference over -40 to 85 C | 2 mV (tt) | 0.29 mV (at 85 C) | | | modeltc (model against extracted core) |
 | failed checks of the logic bench around the model | 0 | 0 | | | logic (model and RTL) |
 | outputs unknown after reset | 0 | 0 | | | logic (model and RTL) |
@@ -117,5 +117,5 @@ The analog top `dryref` (circuits/dryref.sp) carries the logic interface (cal, t
 - Q2's array units run near 4 nA with VBE near 0.5 V, below the 0.65 V that the kit states as the model's range. The design relies on the model's ideal exponential there.
 - Noise comes from a small-signal .noise analysis of the closed loop and is an estimate; the devices are silent in transient.
 - The real-number model in calmodel takes the sample's trim step, closed-loop offset, weight and vref at code 16 from its transistor run, and its calibration-state offset from the first stage's output at fixed codes, placed against the second stage's trip level and the first stage's slope of the part without mismatch (`make cal-transfer`). Its other parameters are the design values of model/design.tcl; in modeltc every parameter comes from block runs at the corner (doc/notes/model.md, doc/notes/calmodel.md).
-- The whole circuit's operating point does not always converge in ngspice (612 npn13G2, most of them at zero bias while calibrating). The loop and psrr benches run through benches/retry.tcl -seed, which runs the deck again from the nodesets of a transient from rest when the operating point fails from ngspice's own start; tc tries a few gmin values in turn, and the calibration-state searches run as transients from rest (doc/notes/core.md).
+- The whole circuit's operating point does not always converge in ngspice (612 npn13G2, most of them at zero bias while calibrating). The loop and psrr benches run through benches/retry.tcl -seed -gmin, which runs the deck again at gmin 1e-12 when the operating point fails from ngspice's own start, and then from the nodesets of a transient from rest; tc tries a few gmin values in turn, and the calibration-state searches run as transients from rest (doc/notes/core.md).
 - The kit's npn13G2 can stall a transient ('timestep too small') at one step limit or charge tolerance and not at another. The cal, startup, tc, trim, loadstep and calmodel benches run through benches/retry.tcl, which runs the deck again with the next step limit and charge tolerance of a list when it stalls and prints the figures of the first complete run. The first of each list is ngspice's default charge tolerance, which takes far fewer steps than the 1e-16 of the fallbacks (doc/notes/ci.md).

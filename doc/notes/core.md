@@ -72,9 +72,9 @@ The window is the range of unit currents, relative to the one used, in which bot
 
 The step rises 4% from -40 to 85 C at tt, so the span at tt and -40 C falls under 12 mV. That point is not a corner of the specification and no row holds it; before the change it gave 12.01 mV. Requiring 12 mV there as well would leave a window of about 0.4% for the unit current with any PTAT share tried.
 
-The change costs, at tt unless given: 37.7 uA of supply against 35.6 uA (the tail's 2 uA); a unity-gain frequency of 0.66 MHz against 0.83 MHz; PSRR at 10 kHz 0.4 to 0.5 dB lower at each corner; output noise at 1 kHz of 1.78 uV/sqrt(Hz) against 1.46, from the larger mirror current and the degeneration (`make noise`). The error at the transistors' calibrated code over 30 samples is -7.63 to 9.00 mV (mean and 3 sigma) against -7.66 to 8.62 mV, and the model's -7.71 to 9.10 mV against -7.18 to 7.90 mV. In that run sample 11 has a calibration-state offset of -14.8 mV, past the trim span, and ends at code 31 with 6.5 mV of error; the sample of that number had 2.6 mV on commit c381e0c. Whether the kit's mismatch draw for a sample stays with each device when devices are added was not checked.
+The change costs, at tt unless given: 37.7 uA of supply against 35.6 uA (the tail's 2 uA); a unity-gain frequency of 0.66 MHz against 0.83 MHz; PSRR at 10 kHz 0.4 to 0.5 dB lower at each corner; output noise at 1 kHz of 1.78 uV/sqrt(Hz) against 1.46, from the larger mirror current and the degeneration (`make noise`). The error at the transistors' calibrated code over 30 samples is -7.63 to 9.00 mV (mean and 3 sigma) against -7.66 to 8.62 mV, and the model's -7.71 to 9.10 mV against -7.18 to 7.90 mV. In that run one sample of 30 had a calibration-state offset past the trim span; the first stage's mirror and sinks were then enlarged (doc/notes/calmodel.md, Calibration-state offset).
 
-With the change, psrr's operating point failed from ngspice's own start at tt and fast_hot with gmin 1e-14, and in the seeded run that follows the operating point at tt took 6.4 minutes, and the one that the ac analysis repeats had not ended when the run was stopped several minutes later. Operating points alone of the psrr deck converged at gmin 1e-13 and 1e-15 at the three corners, and at three of the four crossings each (1e-15 failed at slow_cold_high, 1e-13 at fast_hot_low); psrr now runs at 1e-15 and keeps the seed behind it. The tc bench's closed-loop sweep, which had no nodeset, spent minutes in dynamic gmin stepping at its first point at fast_hot and at slow_cold with avdd at 3.6 V, and with a nodeset on vref alone at slow_cold, where the sweep follows the calibrating transient. It now starts from nodesets on vref and eight nodes of the core and the amplifier at their levels at tt (inp and inn at avdd less 0.95 V), and the six runs took 93 to 172 s with tc_ppm equal within 0.001 ppm/C (doc/notes/ci.md). The dac bench, which runs without the retry runner, stalled at slow_cold at 6.3 us of its ramp in some of these circuits and in one fault copy; it now runs at a 50 ns step limit with itl4=200 (doc/notes/dac.md).
+With the change, psrr's operating point failed from ngspice's own start at tt and fast_hot with gmin 1e-14, and in the seeded run that follows the operating point at tt took 6.4 minutes, and the one that the ac analysis repeats had not ended when the run was stopped several minutes later. Operating points alone of the psrr deck converged at gmin 1e-13 and 1e-15 at the three corners, and at three of the four crossings each (1e-15 failed at slow_cold_high, 1e-13 at fast_hot_low); psrr now runs at 1e-15 and keeps the seed behind it. With the enlarged mirror its operating point failed again from ngspice's own start at tt, and it now starts from the nodesets of the tc bench below. The tc bench's closed-loop sweep, which had no nodeset, spent minutes in dynamic gmin stepping at its first point at fast_hot and at slow_cold with avdd at 3.6 V, and with a nodeset on vref alone at slow_cold, where the sweep follows the calibrating transient. It now starts from nodesets on vref and eight nodes of the core and the amplifier at their levels at tt (inp and inn at avdd less 0.95 V), and the six runs took 93 to 172 s with tc_ppm equal within 0.001 ppm/C (doc/notes/ci.md). The dac bench, which runs without the retry runner, stalled at slow_cold at 6.3 us of its ramp in some of these circuits and in one fault copy; it now runs at a 50 ns step limit with itl4=200 (doc/notes/dac.md).
 
 ## Trim bench: a failed operating point read as a step
 
@@ -147,7 +147,7 @@ With 612 npn13g2 in the arrays, the operating points of the whole circuit failed
 - In the closed loop, which gmin converges changes with the corner and the code (slow_cold: 1e-14 and 1e-11 converged where 1e-13 and 1e-12 did not). Each operating-point bench then tried gmin of 1e-12, 1e-14, 1e-13 and 1e-11 in turn and used the first that converged, also for its ac analyses. gmin of 1e-11 moves vref by about 2 mV, so it comes last.
 - pivtol=1e-20 in every run let one slow_cold loop run converge that failed without it.
 - A failed attempt prints ngspice errors, and signoff voids a run that printed one, so a retry list helps only when its first value converges. After the start-up change of doc/notes/bias.md, the loop bench's operating point at slow_cold failed at every gmin from 1e-14 to 1e-11 and converged at 1e-10, and the loop bench used 1e-10 alone. That lifted vref at the operating point by 15 to 24 mV (1.2396 V at tt against 1.2206 V at the default gmin), through the nA currents of the array units, and at the crossings 1e-10 failed too (doc/notes/crossings.md).
-- At slow_cold the failed operating points end in 'singular matrix' at internal nodes of the arrays' dummy units (all four terminals on vss). Nodesets on every node, taken from a converged operating point at gmin 1e-10, let the default gmin converge there in 5 s without any stepping. The loop and psrr benches therefore run through benches/retry.tcl -seed: the deck runs first as it is; where its operating point fails, a transient from rest (uic, supplies ramped over 10 us, cal held high to 20 us so that the core starts at the full supply, 80 us, step limits of 100, 50 and 70 ns; since commit 8f8e88b the loop bench's seed ramps over 2 us, holds cal to 12 us and stops at 40 us, and at slow_cold it runs at 100 ns where the 10 us ramp had stalled at 100 ns and run at 50) writes every node voltage with wrnodev, and the deck runs again with them as nodesets. Since commit 10a4f83 both benches run with KLU, which took a third to a half off the operating point and the ac sweeps; the seeded run drops it for the sparse solver, because KLU refuses a nodeset on a node whose diagonal it did not build. At tt the seed does not help: from nodesets of the transient, and from nodesets of a converged operating point, ngspice went to gmin stepping or was still iterating after 100 s (stopped there), where its own start converges in 15 s; so the seed is only the second way.
+- At slow_cold the failed operating points end in 'singular matrix' at internal nodes of the arrays' dummy units (all four terminals on vss). Nodesets on every node, taken from a converged operating point at gmin 1e-10, let the default gmin converge there in 5 s without any stepping. The loop and psrr benches therefore run through benches/retry.tcl -seed: the deck runs first as it is; where its operating point fails, a transient from rest (uic, supplies ramped over 10 us, cal held high to 20 us so that the core starts at the full supply, 80 us, step limits of 100, 50 and 70 ns; since commit 8f8e88b the loop bench's seed ramps over 2 us, holds cal to 12 us and stops at 40 us, and at slow_cold it runs at 100 ns where the 10 us ramp had stalled at 100 ns and run at 50) writes every node voltage with wrnodev, and the deck runs again with them as nodesets. Since commit 10a4f83 both benches run with KLU, which took a third to a half off the operating point and the ac sweeps; the seeded run drops it for the sparse solver, because KLU refuses a nodeset on a node whose diagonal it did not build. At tt the seed does not help: from nodesets of the transient, and from nodesets of a converged operating point, ngspice went to gmin stepping or was still iterating after 100 s (stopped there), where its own start converges in 15 s; so the seed is only the second way. Before the seed, the runner now runs the deck once more from ngspice's own start at gmin 1e-12 (benches/retry.tcl -gmin): with the enlarged mirror of doc/notes/calmodel.md both operating points failed from their own start at slow_cold, at 1e-14 and 1e-15, and converged at 1e-12 in 10 and 13 s, where the seed had taken 85 and 150 s.
 - Both benches take the operating point at a gmin of 1e-14 with a nodeset of 1.22 V on vref. At the default 1e-12 without that nodeset, psrr's operating point at fast_mos_slow_passives was still in gmin stepping after 25 minutes (stopped there); at 1e-14 it converged in under a minute. Run on the final benches (`signoff sim crossings/dryref_crossings.toml loop|psrr --corner C`, seven corners): the operating point converged from ngspice's own start everywhere but at slow_cold (loop) and slow_mos_fast_passives (both), where it converged from the seed; vref at the operating point is 1.2204 V at tt and 1.2274 V at slow_cold, against 1.2206 V and 1.2275 V from the cal bench, which calibrates to code 16 at both. A run takes 45 to 500 s. Phase margin 100.3, 102.8 and 97.8 degrees, gain margin 16.60, 16.43 and 16.56 dB and PSRR 48.97, 47.79 and 49.77 dB at tt, slow_cold and fast_hot, against 99.4, 101.8 and 97.0 degrees and 16.6, 16.4 and 16.5 dB with the loop bench at gmin 1e-10, and 49.0, 47.8 and 49.8 dB of PSRR before (README, check run of a915e02).
 - The trim and load-step benches start from rest (uic) with a supply ramp (2 us since commit 8f8e88b, 10 us before), so they need no operating point.
 - During a supply ramp at -40 C, ngspice stalled ('timestep too small') in the bias block's xq3, and with xq3's self-heating off, in xq2h, and without the bias changes in a core unit. A 10 ns step limit let every such run through. A cap of 10 x 10 um on xq3's collector (qc3) let one more through.

@@ -8,13 +8,13 @@ dryref_dac has five binary bits in the first-stage load of the error amplifier. 
 
 benches/dac.sp runs the real blocks around the DAC. dryref_bias is started by dryref_startup with the core kick held off, as in benches/bias.sp. nbias carries the gate load of the amplifier and load blocks (25 unit gates beyond the replica below), vcas the gates of the load cascodes, and nbias, pbias and vcas the wire loads of the top. The five trim bits come from dvdd-level sources through 1 kΩ and five dryref_lsup, as the top drives them. Both supplies ramp over 10 µs.
 
-d1 and d2 are held by a voltage-controlled source at the level of a replica of the mirror diode xm3 (w=30 µm l=1 µm, six fingers) carrying six nbias units, the current that the input device and the common-gate replica draw from d1 in the loop. A 0 V source in each branch reads the current that the node receives. The closed-loop levels below come from the whole circuit's operating point at code 16 (the psrr deck at gmin 1e-15), and the held level from the bench at 39 µs, in runs that were not kept. Moving the held level by 0.1 V either way at tt changed the unit current by 0.02 % and no weight in its fifth digit, and holding d2 57 mV above d1 changed the unit current by under 0.01 % (both on the units of 16 µm).
+d1 and d2 are held by a voltage-controlled source at the level of a replica of the mirror diode xm3 (w=60 µm l=2 µm, twelve fingers) carrying six nbias units, the current that the input device and the common-gate replica draw from d1 in the loop. A 0 V source in each branch reads the current that the node receives. The closed-loop levels below come from the whole circuit's operating point at code 16 (the psrr deck at gmin 1e-15), and the held level from the bench at 39 µs, in runs that were not kept. Moving the held level by 0.1 V either way at tt changed the unit current by 0.02 % and no weight in its fifth digit, and holding d2 57 mV above d1 changed the unit current by under 0.01 % (both on the units of 16 µm).
 
 | node | slow_cold | tt | fast_hot |
 |---|---|---|---|
-| d1, closed loop | 2.183 V | 2.580 V | 2.974 V |
+| d1, closed loop | 2.172 V | 2.567 V | 2.959 V |
 | d2, closed loop | 2.226 V | 2.638 V | 3.048 V |
-| held level in the bench | 2.179 V | 2.576 V | 2.969 V |
+| held level in the bench | 2.166 V | 2.561 V | 2.953 V |
 
 From 40 µs the trim sources step through codes 0, 1, 2, 4, 8, 15 and 16 and back to 0, 2 µs each. The current into d2 minus the current into d1 is read 50 ns before the end of each code and again 0.5 µs earlier. The run stops with an error line when a reading is missing, and when a reading moved between its two times or the repeated code 0 differs from the first by more than 0.01 bit-0 units.
 
