@@ -65,7 +65,7 @@ The drawn blocks, each judged alone by its own configuration (`signoff run signo
 | dryref_rptat | 24 + 16 equal rppd units interleaved, a dummy at each end | 2587 um2 | clean, match | no N+ area |
 | dryref_inpair | 2 x 8 fingers in the order AA, BBBB, AAAA, BBBB, AA, an off separator gate between groups, a dummy at each end | 320 um2 | clean, match | 4.2 um |
 
-Every row of the specification is built, and signoff/pending is empty. The datasheet (doc/datasheet.rst) has the curves behind these rows and the output noise, an estimate from .noise (`make noise`). The runs at the crossings of the specification's ranges are in doc/notes/crossings.md. The check run of commit 28ffffe took 14.3 minutes on eight cores and 75.5 CPU-minutes (user and system time of the whole `.ci/run`), 1.13 times the 66.6 CPU-minutes of the check of commit c381e0c run right after it on the same machine. CI's budgets are 30 minutes on eight cores and 1.3 times the CPU time of commit c381e0c's check on the same machine and day, because this machine's speed varies from day to day: the check of commit c381e0c took 66.6 and 70.7 CPU-minutes in two runs on this day, earlier checks of the same benches took 108 to 186 CPU-minutes on other days, and on a slow day the check of commit c808c3d, held to two cores, took 76.8 of the 120 minutes that CI allows there at 151 CPU-minutes (doc/notes/ci.md).
+Every row of the specification is built, and signoff/pending is empty. The datasheet (doc/datasheet.rst) has the curves behind these rows and the output noise, an estimate from .noise (`make noise`). The runs at the crossings of the specification's ranges are in doc/notes/crossings.md. The final check run, of commit 7f2ee43 (the figures above to their last printed digit), took 15.6 minutes on eight cores and 101.9 CPU-minutes (user and system time of the whole `.ci/run`), 1.25 times the 81.2 CPU-minutes of the check of commit c381e0c run on the same machine and day. CI's budgets are 30 minutes on eight cores and 1.3 times the CPU time of commit c381e0c's check on the same machine and day, because this machine's speed varies from day to day: the check of commit c381e0c took 66.6 and 70.7 CPU-minutes on 2026-12-27 and 81.2 on 2026-12-28, earlier checks of the same benches took 108 to 186 CPU-minutes on other days, and on a slow day the check of commit c808c3d, held to two cores, took 76.8 of the 120 minutes that CI allows there at 151 CPU-minutes (doc/notes/ci.md).
 
 ## Commands
 

@@ -32,6 +32,34 @@ ngspice's `meas` keeps seven significant digits (1.227551e+00), so a difference 
 | 6, commit 10a4f83 | loop and psrr with KLU; benches/retry.tcl runs their seeded operating point with the sparse solver, because KLU refuses a nodeset on some nodes ('KLU mode cannot create a new element'), and tests that it drops klu from that deck alone; cal and calmodel try a charge tolerance of 4e-15 before 1e-15 after a stall in the ramp | the check run below: 149.8 CPU-minutes and 21.3 minutes on eight cores, on a day when the machine ran slower (below). `signoff sim` of one bench before it: loop took 85, 135 and 62 s at tt, slow_cold and fast_hot (129, 298 and 117 s in the check run of 8f8e88b) and psrr 58, 49 and 40 s (68, 64 and 102 s), every figure equal; at slow_cold loop's own start failed in 33 s instead of 144. Four of the five calmodel samples that had stalled in the ramp at 1e-14 ran through at 4e-15 with a quarter fewer points than at 1e-15 and the same figures to six digits; cal at tt ran at 4e-15 in 196 s (253 s at 1e-15), settled at 103.36 us against 103.25. Tried and not kept: tc with KLU (its temperature sweep failed at 85 C at slow_cold, as in attempt 1); calmodel at 2e-14 after a stall (all five stalled again); `.options maxord=3` in calmodel (the same number of points to the last; whether ngspice took the option was not checked) |
 | 7, commit fbc8f79 (notes in 0d18fb0) | calmodel leaves the fifth trial's code on the pins instead of setting the end code 31 where the calibration code is under 26, since that reading lies past the model's window (doc/notes/calmodel.md); startup's clock has 1 ns edges instead of 10 ns | the check run below: 107.9 CPU-minutes and 15.7 minutes on eight cores; the same `.ci/run` of commit 4719113 (attempt 6's benches) right after it took 108.2 CPU-minutes, so on that day the saving was within the spread between two runs (startup 16.8 against 18.8 minutes, calmodel 41.7 against 43.0, trim, unchanged, 7.9 against 6.9). The counts show it: `signoff sim` of one bench before it: calmodel samples 1 to 8 gave the same codes and errors, and the four samples of the upper half ran 69 to 72 s against 75 to 89 s; a 200 us piece of startup at tt took 8,903 Newton iterations with 1 ns edges against 10,319 with 10 ns (1,949 and 2,056 accepted points), and the three whole startup runs printed the figures of the 10 ns runs (tt equal in every digit, vce_peak_v at slow_cold 1.33346 against 1.333). Tried and not kept: calmodel from the operating point with the supplies up instead of the ramp (two of eight samples found no operating point, after gmin and source stepping, and where it converged it took 12 s of gmin stepping, about what the ramp costs; the figures were equal where it ran); trim as a dc sweep of the code in the closed loop (slower than the transient: every code went through gmin stepping, and none of the three temperatures had finished after 3.5 minutes); the charge tolerance 1e-13, trtol 20, trapezoidal integration, and 1, 30 or 100 pF instead of 10 pF on calmodel's trim pins (each stalled in the supply ramp in six of seven samples or in the one tried); trim at a 500 ns limit (10% less time at 27 and 85 C, two more stalls at -40 C, the same figures); 1 ns clock edges in cal: its settling time moved by 10 us, one clock period, at slow_cold and fast_hot (113.4 and 112.8 us), likely because the bench releases reset at 20 us, on a clock edge, and the faster edge now passes before the reset does; cal keeps its 10 ns edges (in startup the logic waits for ready, hundreds of microseconds later, and its figures did not move); the bias_kick bench at the default charge tolerance (9,595 steps against 14,255 at tt, the same kick currents, but a stall in xq1 at 10.3 us at slow_cold; the deck runs without the retry runner); the 100 dummy npn13G2 of the core arrays cost nothing measurable (a sample without them ran 52.6 s against 53.3 s) |
 
+## Check run of commit 7f2ee43
+
+`.ci/run` on a clean clone of commit 7f2ee43 with an empty HOME and a copy of shared/ beside it, with no other job on the machine, timed as `command time -f "%e %U %S" bash .ci/run`: exit 0 after 938 s wall (15.6 minutes), 6075 s user and 39 s system, so 101.9 CPU-minutes. SIGNOFF PASS for dryref (44 of 44 items, the three faults caught in 14 s) and for the three drawn blocks, the lock compared equal, and the clone's tree clean afterwards. Its values.csv equals that of the check run of commit c4286cd below in every figure but three at slow_cold, where loop and psrr took their operating point at gmin 1e-12 instead of from the seed: PSRR 47.3937 against 47.3935 dB, phase margin 105.520 against 105.531 degrees, gain margin 17.0926 against 17.0929 dB.
+
+The same `.ci/run` of commit c381e0c as the day's baseline, started at 00:01 on 2026-12-28, 27 minutes before the run above: exit 2 after 689 s wall, 4843 s user and 31 s system, so 81.2 CPU-minutes. Its dryref run met its own 43 items and caught its three faults, and failed the lock check, because the locked limits now hold trim_span and trim_step at every corner. The run above took 1.25 times its CPU time.
+
+Before it, the check run of commit c4286cd (23:43 on 2026-12-27, right before the baseline) ended SIGNOFF PASS with 44 of 44 items and the faults caught, after 1045 s wall and 112.3 CPU-minutes (6695 s user, 43 s system), 1.38 times the baseline and over the budget. The loop and psrr operating points at slow_cold had come from the seed, and tc at tt and 3.6 V had stalled four times before it ran at a 10 ns limit. Commit 0e97e2f added the runner's second gmin and tc's 200n/4e-15 limit (doc/notes/calmodel.md, doc/notes/core.md). Run side by side on the idle machine, the startup deck at tt of the baseline's circuit and of the kept circuit took 247 s and 241 s for 12,424 and 12,654 points, so the enlarged mirror costs no time a point. The check run of commit 0361fe1 before that was stopped after about 21 minutes, with tc's sweep at slow_cold in gmin stepping for 17 minutes; commit c4286cd mended it.
+
+Run time of each bench, from the files in its run folders:
+
+| bench | runs | 7f2ee43, minutes | c4286cd, minutes | c381e0c, minutes |
+|---|---|---|---|---|
+| calmodel | 30 | 38.3 | 38.5 | 34.0 |
+| trim | 5 (3 on c381e0c) | 13.2 | 14.4 | 5.5 |
+| startup | 3 | 13.0 | 14.1 | 12.3 |
+| tc | 6 | 12.0 | 15.0 | 9.2 |
+| cal | 3 | 6.5 | 8.2 | 5.9 |
+| loadstep | 3 | 3.2 | 3.1 | 1.9 |
+| loop | 3 | 2.6 | 3.4 | 2.5 |
+| bias_kick | 3 | 2.0 | 1.7 | 1.7 |
+| psrr | 3 | 1.7 | 3.9 | 1.2 |
+| modeltc | 1 | 1.6 | 1.7 | 0.8 |
+| flow | 1 | 1.4 | 1.4 | 1.2 |
+| lsup | 3 | 1.3 | 1.1 | 1.2 |
+| latch_ramp, latch | 6 | 1.8 | 1.7 | 1.6 |
+| dac, bias, bias_ramp, bias_temp, logic | 13 | 1.0 | 0.9 | 0.9 |
+| spec check, all benches | 83 (81 on c381e0c) | 99.4 | 109.2 | 80.0 |
+
 ## Check run of commit 28ffffe
 
 `.ci/run` on a clean clone of commit 28ffffe with an empty HOME and a copy of shared/ beside it, with no other job on the machine, timed as `command time -f "%e %U %S" bash .ci/run`: exit 0 after 860 s wall (14.3 minutes), 4502 s user and 30 s system, so 75.5 CPU-minutes. SIGNOFF PASS for dryref (43 of 43 items in 789 s; the three faults caught in 13 s) and for dryref_qpair, dryref_rptat and dryref_inpair; the lock check compared equal. The project tests passed (logic 1795 checks and 41 cases, calmodel 40, modeltc 53, flow 30, measure 161, retry 45, rule measure 53), and the clone's tree was clean afterwards.
