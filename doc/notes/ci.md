@@ -40,6 +40,8 @@ The same `.ci/run` of commit c381e0c as the day's baseline, started at 00:01 on 
 
 Before it, the check run of commit c4286cd (23:43 on 2026-12-27, right before the baseline) ended SIGNOFF PASS with 44 of 44 items and the faults caught, after 1045 s wall and 112.3 CPU-minutes (6695 s user, 43 s system), 1.38 times the baseline and over the budget. The loop and psrr operating points at slow_cold had come from the seed, and tc at tt and 3.6 V had stalled four times before it ran at a 10 ns limit. Commit 0e97e2f added the runner's second gmin and tc's 200n/4e-15 limit (doc/notes/calmodel.md, doc/notes/core.md). Run side by side on the idle machine, the startup deck at tt of the baseline's circuit and of the kept circuit took 247 s and 241 s for 12,424 and 12,654 points, so the enlarged mirror costs no time a point. The check run of commit 0361fe1 before that was stopped after about 21 minutes, with tc's sweep at slow_cold in gmin stepping for 17 minutes; commit c4286cd mended it.
 
+The README's two commands on fresh clones of commit 85b8bc1 with an empty HOME and a copy of shared/ beside each: in /tmp/NewUser2/Dryref, a path with capital letters, `make test` stopped in `make test-cosim` (final code 0, done never rose), and in /tmp/NewUser/Dryref `make cal` ended with exit 2 after 75 s at code 0 and vref 1.26694 V, because ngspice lowercases the path of the co-simulation's vvp and did not open it (not mended; see the check run of commit 28ffffe below). In /tmp/newuser/dryref `make cal` ended with exit 0 and met every cal row at tt (vref 1.22093 V, code 16, settled 103.68 us, 37.47 uA).
+
 Run time of each bench, from the files in its run folders:
 
 | bench | runs | 7f2ee43, minutes | c4286cd, minutes | c381e0c, minutes |
