@@ -133,7 +133,7 @@ The DAC's units and the degeneration resistors add under 0.05 mV each. The mirro
 
 Both rows are `signoff sim signoff/dryref.toml calmodel --corner tt --samples 30`, CI's draw, drawn core extracted, the second on the working tree that became commit b1921a4. Ranges are mean - 3 sigma to mean + 3 sigma. The estimate of the table above predicted 4.48 and 2.43 mV of sigma. The check run of commit c4286cd printed the same figures for the kept circuit (Runs, above).
 
-Against the check run of commit 28ffffe, the check run of commit c4286cd gave, at tt, slow_cold and fast_hot: supply current 37.5, 27.1 and 48.9 uA (37.7, 27.5 and 49.0, since the longer sinks carry 3.8 uA instead of 3.9), phase margin 103.7, 105.5 and 101.4 degrees (105.0, 106.5, 103.0), gain margin 17.5, 17.1 and 17.6 dB (17.9, 17.7, 17.9), the same unity-gain frequencies, PSRR within 0.1 dB and the trim rows within 0.01 mV. The load step settles to 0.1 mV in 0.14 to 0.32 us instead of 0.50 to 0.60 us. The output noise at 1 kHz is 1.01 uV/sqrt(Hz) instead of 1.78, and 467 uV rms from 10 Hz to 1 MHz instead of 488 (`make noise` on commit 0361fe1), because the mirror's flicker noise falls with its area. psrr's operating point failed from ngspice's own start at tt with vref alone set, and now starts from the nodesets of tc (doc/notes/core.md). In that check run the operating points of loop and psrr at slow_cold came from the seed, and they now come from a second run at gmin 1e-12 (benches/retry.tcl -gmin, doc/notes/core.md). tc's closed-loop sweep at slow_cold stalled in gmin stepping at gmin 1e-12, so the sweep now tries 1e-14 first, and tc's list of step limits has 200n/4e-15 second (doc/notes/ci.md). tc_ppm is 35.7, 12.9 and 49.0 ppm/C against 34.0, 11.7 and 48.1. At gmin 1e-12 the stopped check run of commit 0361fe1 had printed 35.0 ppm/C at tt and 48.4 at fast_hot, so about 0.6 ppm/C of the rise comes from the smaller gmin and the rest from the circuit.
+Against the check run of commit 28ffffe, the check run of commit c4286cd gave, at tt, slow_cold and fast_hot: supply current 37.5, 27.1 and 48.9 uA (37.7, 27.5 and 49.0, since the longer sinks carry 3.8 uA instead of 3.9), phase margin 103.7, 105.5 and 101.4 degrees (105.0, 106.5, 103.0), gain margin 17.5, 17.1 and 17.6 dB (17.9, 17.7, 17.9), the same unity-gain frequencies, PSRR within 0.1 dB and the trim rows within 0.01 mV. The load step settles to 0.1 mV in 0.14 to 0.32 us instead of 0.50 to 0.60 us. The output noise at 1 kHz is 1.01 uV/sqrt(Hz) instead of 1.78, and 467 uV rms from 10 Hz to 1 MHz instead of 488 (`make noise` on commit 0361fe1), likely because the mirror's flicker noise falls with its area; the noise sources were not read apart. psrr's operating point failed from ngspice's own start at tt with vref alone set, and now starts from the nodesets of tc (doc/notes/core.md). In that check run the operating points of loop and psrr at slow_cold came from the seed, and they now come from a second run at gmin 1e-12 (benches/retry.tcl -gmin, doc/notes/core.md). tc's closed-loop sweep at slow_cold stalled in gmin stepping at gmin 1e-12, so the sweep now tries 1e-14 first, and tc's list of step limits has 200n/4e-15 second (doc/notes/ci.md). tc_ppm is 35.7, 12.9 and 49.0 ppm/C against 34.0, 11.7 and 48.1. At gmin 1e-12 the stopped check run of commit 0361fe1 had printed 35.0 ppm/C at tt and 48.4 at fast_hot, so about 0.6 ppm/C of the rise comes from the smaller gmin and the rest from the circuit.
 
 The change was run on two more draws of 30 samples at tt, on commit 0361fe1 (circuit of b1921a4). The second calmodel draw is `--seed 1` (samples 10001 to 10030). The whole-circuit draws are the cal bench (`signoff sim signoff/dryref.toml cal --corner tt --samples 30`, with `--seed 1` for the second), with both dryref_latch instances, the logic acting and the 10 us ramp; the error is vref at the end of the run less 1.220 V.
 
@@ -147,7 +147,7 @@ The change was run on two more draws of 30 samples at tt, on commit 0361fe1 (cir
 | whole circuit, CI's draw | vref - 1.220 V | 0.25 | 2.64 | -7.66 | 8.15 | -6.22 to 4.97 |
 | whole circuit, seed 1 | vref - 1.220 V | 0.24 | 2.59 | -7.54 | 8.02 | -4.44 to 4.64 |
 
-On CI's draw the whole circuit ended on calmodel's calibration code in each of the 30 samples, and there its vref lay within 0.01 mV of calmodel's cal_dc_error_mv; the codes ranged from 13 to 26. On the second draw it did so in 29 samples, with codes from 9 to 21. Sample 10028 ended on code 16 where calmodel found 15, with a trip code of 15.97, so the decision at code 16 rests on the latch and the logic's timing, which calmodel leaves out, as for sample 3 in the section above. After calibration the error is set by what the trim does not null, namely the core's own mismatch (the npn arrays, R1 and R2), the code's quantization (a code moves vref by about 2.9 mV) and the code difference between the calibration state and the closed loop (0 or 1), so its sigma moved only from 2.80 to 2.66 mV. The offset's tail, which had put sample 11 at code 31, is gone: the largest trip code over both calmodel draws is 26.5, 4.5 codes inside the end of the span at 31.
+On CI's draw the whole circuit ended on calmodel's calibration code in each of the 30 samples, and there its vref lay within 0.01 mV of calmodel's cal_dc_error_mv; the codes ranged from 13 to 26. On the second draw it did so in 29 samples, with codes from 9 to 21. Sample 10028 ended on code 16 where calmodel found 15, with a trip code of 15.97, so the decision at code 16 rests on the latch and the logic's timing, which calmodel leaves out, as for sample 3 in the section above. After calibration the error is set by what the trim does not null, namely the core's own mismatch (the npn arrays, R1 and R2), the code's quantization (a code moves vref by about 2.9 mV) and the code difference between the calibration state and the closed loop (0 or 1), so its sigma moved only from 2.80 to 2.66 mV. These shares were not simulated apart. The offset's tail, which had put sample 11 at code 31, is gone: the largest trip code over both calmodel draws is 26.5, 4.5 codes inside the end of the span at 31.
 
 ## Failures met
 
